@@ -1,4 +1,7 @@
-* ref_start  Reference start-up on a rail ramp
+ref_start: reference start-up on a rail ramp to vdd
+* ----------------------------------------------------------------------------
+* ref_start.sp  Reference current and start-up leg after a rail ramp
+* ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------------ rail
 .param tramp = 10u
@@ -11,7 +14,7 @@ Vrail   rail    0       PWL(0 0 {tramp} {vdd})
 Rrail   rail    vstore  100
 
 * ------------------------------------------------------------------ reference and load
-Xref    vstore  vref  ibias  0  vref
+Xref    vstore  vref  ibias  ready  0  vref
 xmload  ibias   ibias 0      0  sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 
 * ------------------------------------------------------------------ run
@@ -23,13 +26,13 @@ tran $&tmax $&tstop 0 $&tmax
 * averages over the last tenth of the settling time
 let istart = abs(@n.xref.xmsp.nsg13_lv_pmos[ids]) + abs(@n.xref.xmsa.nsg13_lv_pmos[ids]) + abs(@n.xref.xmsu.nsg13_lv_pmos[ids])
 let iload  = @n.xmload.nsg13_lv_nmos[ids]
-meas tran iref_avg   avg iload  from=$&tfrom to=$&tstop
-meas tran vref_avg   avg v(vref) from=$&tfrom to=$&tstop
-meas tran istart_avg avg istart from=$&tfrom to=$&tstop
+meas tran iref_a   avg iload   from=$&tfrom to=$&tstop
+meas tran vref_v   avg v(vref) from=$&tfrom to=$&tstop
+meas tran istart_a avg istart  from=$&tfrom to=$&tstop
 
-let iref_na   = iref_avg*1e9
-let vref_mv   = vref_avg*1e3
-let istart_na = istart_avg*1e9
+let iref_na   = iref_a*1e9
+let vref_mv   = vref_v*1e3
+let istart_na = istart_a*1e9
 echo "iref_na = $&iref_na"
 echo "vref_mv = $&vref_mv"
 echo "istart_na = $&istart_na"

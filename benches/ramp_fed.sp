@@ -1,0 +1,50 @@
+ramp_fed: monitor on a 1 ms ramp fed through 10 kohm
+* ----------------------------------------------------------------------------
+* ramp_fed.sp  Switch count on a 1 ms ramp through 10 kohm
+* ----------------------------------------------------------------------------
+.include ../cells/monitor.spice
+
+* rail
+vsrc  src     0  pwl(0 0 1m 1.3 2m 0)
+rsrc  src     vstore  10k
+
+* monitor and load
+xmon  vstore  pg  vload  0  monitor
+cl    vload   0  0.5p
+rl    vload   0  1meg
+
+.control
+set num_threads=1
+save v(src) v(vstore) v(vload)
+tran 0.2u 2m
+
+* switch events
+* Below 50 mV of rail both vload and vstore/2 sit near zero, so crossings
+* there are noise and are not counted.
+let half  = v(vload) - 0.5*v(vstore)
+let up    = half gt 0
+let live  = v(vstore) gt 0.05
+let n     = length(up)
+let now   = up[1,n-1]
+let was   = up[0,n-2]
+let valid = live[1,n-1]
+let rises = (now gt was)*valid
+let falls = (was gt now)*valid
+let closings = floor(mean(rises)*length(rises) + 0.5)
+let openings = floor(mean(falls)*length(falls) + 0.5)
+echo "closings = $&closings"
+echo "openings = $&openings"
+
+* first closing
+* The rail is read at the source, because the closing itself pulls vstore
+* down through the feed. With no closing vclose_v is printed as 0.
+let vclose_v = 0
+meas tran t_live_s when v(vstore)=0.05 rise=1
+if closings > 0
+  meas tran t_close_s when half=0 rise=1 from=$&t_live_s
+  meas tran src_close_v find v(src) at=$&t_close_s
+  let vclose_v = src_close_v
+end
+echo "vclose_v = $&vclose_v"
+.endc
+.end
