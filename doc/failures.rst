@@ -64,3 +64,15 @@ and the fix taken.
        rail range.
      - Not fixed. A cascode on each follower is the next step, and the
        supply slope is listed as pending.
+   * - chain
+     - The 1 ms threshold ramp of the whole circuit stopped at 0.38 ms with
+       a time step too small on a coupling capacitor of the upper bias
+       generator. With the RF off, the stage nodes float on capacitors and
+       the solver took steps of milliseconds between them.
+     - The ramp transient takes a maximum step of 1 us.
+   * - chain
+     - With the storage held at 1.077 V, 30 mV below the rising threshold
+       of the 1 ms ramp, the comparator already tripped (tap 0.469 V
+       against vref 0.450 V). The static trip lay at 1.033 V, 74 mV below
+       the ramp's, because the reference lags the ramp.
+     - See the monitor entries below.
