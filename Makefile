@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 PYTHON   ?= python3
 VENV     := build/venv
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -12,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists chain check test signoff pending clean
+.PHONY: all venv netlists chain device-char check test signoff pending clean
 
 all: netlists
 
@@ -39,6 +40,20 @@ build/cells/%.spice: cells/%.sch
 
 chain: netlists
 	signoff sim signoff/aleth.toml chain --corner tt
+
+# One-device figures per micrometre at tt and ss, each at 27 C and 0 C.
+device-char:
+	@for process in tt ss; do \
+	    dir=build/device_char/$$process; mkdir -p $$dir; \
+	    slow=0; [ $$process = ss ] && slow=1; \
+	    printf '.lib %s mos_%s\n.csparam slow=%s\n' \
+	        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $$process $$slow > $$dir/corner.inc; \
+	    for model in psp103 r3_cmc; do echo "osdi $(OSDI)/$$model.osdi"; done > $$dir/.spiceinit; \
+	    (cd $$dir && ngspice -b $(CURDIR)/benches/device_char.sp > device_char.log 2>&1) || exit 1; \
+	    grep -q '_id_na_per_um = ' $$dir/device_char.log || { echo "device-char: no figures at $$process"; exit 1; }; \
+	    grep -E '_per_um = ' $$dir/device_char.log > $$dir/figures.txt; \
+	    echo "device-char: $$(wc -l < $$dir/figures.txt) figures in $$dir/figures.txt"; \
+	done
 
 # ---------------------------------------------------------------- checks
 

@@ -2,7 +2,9 @@ device_char  one-device characterisation of sg13_lv_nmos and sg13_lv_pmos
 * ----------------------------------------------------------------------------
 * device_char.sp  Drain current and gate capacitance per micrometre
 * ----------------------------------------------------------------------------
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* The run folder's corner.inc loads the kit's process corner (mos_tt or mos_ss)
+* and sets the csparam slow to match.
+.include corner.inc
 
 * ---------------------------------------------------------------- drive
 * The PMOS takes the same drive below its grounded source.
@@ -41,69 +43,26 @@ xpl500     dpl500   gpl500   0  0  sg13_lv_pmos  w=10u  l=0.5u   ng=1  m=1
 xpl1000    dpl1000  gpl1000  0  0  sg13_lv_pmos  w=10u  l=1u     ng=1  m=1
 
 .control
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 let width_um = 10
 
 * ngspice reads an underscore as part of a variable's name, so names are
 * joined through $u.
 set u = "_"
+set process = tt
+if slow = 1
+  set process = ss
+end
 
-* ---------------------------------------------------------------- corners
-* tt and ss at 27 C and 0 C. A .lib cannot be switched within a run, so ss is
-* reached by loading the kit's mos_ss parameter set over mos_tt with
-* alterparam. These values must follow the kit's cornerMOSlv.lib.
+* ---------------------------------------------------------------- temperatures
 let corner = 0
-while corner < 4
-  if corner = 2
-    alterparam sg13g2_lv_nmos_ctl      = 0.4939
-    alterparam sg13g2_lv_nmos_rsw1     = 0.6560
-    alterparam sg13g2_lv_nmos_muew     = 0.9700
-    alterparam sg13g2_lv_nmos_dphibo   = 1.2070
-    alterparam sg13g2_lv_nmos_dphibl   = 1.3360
-    alterparam sg13g2_lv_nmos_dphibw   = 1.3290
-    alterparam sg13g2_lv_nmos_dphiblw  = 1.0110
-    alterparam sg13g2_lv_nmos_themuo   = 0.8866
-    alterparam sg13g2_lv_nmos_thesatl  = 1.0960
-    alterparam sg13g2_lv_nmos_thesatw  = 1.5930
-    alterparam sg13g2_lv_nmos_thesatlw = 0.9875
-    alterparam sg13g2_lv_nmos_toxo     = 1.0400
-    alterparam sg13g2_lv_nmos_toxovo   = 1.0400
-    alterparam sg13g2_lv_nmos_cjorbot  = 1.0800
-    alterparam sg13g2_lv_nmos_cjorsti  = 1.0800
-    alterparam sg13g2_lv_nmos_cjorgat  = 1.0800
-    alterparam sg13g2_lv_pmos_ctl      = 1.3520
-    alterparam sg13g2_lv_pmos_rsw1     = 0.9365
-    alterparam sg13g2_lv_pmos_muew     = 1.1030
-    alterparam sg13g2_lv_pmos_dphibo   = 0.5883
-    alterparam sg13g2_lv_pmos_dphibl   = 1.3540
-    alterparam sg13g2_lv_pmos_dphibw   = -4.9920
-    alterparam sg13g2_lv_pmos_dphiblw  = 1.0000
-    alterparam sg13g2_lv_pmos_themuo   = 0.8720
-    alterparam sg13g2_lv_pmos_thesatl  = 1.2190
-    alterparam sg13g2_lv_pmos_thesatw  = 0.9875
-    alterparam sg13g2_lv_pmos_thesatlw = 1.0000
-    alterparam sg13g2_lv_pmos_toxo     = 1.0400
-    alterparam sg13g2_lv_pmos_toxovo   = 1.0400
-    alterparam sg13g2_lv_pmos_cjorbot  = 1.0800
-    alterparam sg13g2_lv_pmos_cjorsti  = 1.0800
-    alterparam sg13g2_lv_pmos_cjorgat  = 1.0800
-    reset
-  end
+while corner < 2
   if corner = 0
-    set cname = tt27c
+    set cname = {$process}27c
     option temp=27
   end
   if corner = 1
-    set cname = tt0c
-    option temp=0
-  end
-  if corner = 2
-    set cname = ss27c
-    option temp=27
-  end
-  if corner = 3
-    set cname = ss0c
+    set cname = {$process}0c
     option temp=0
   end
 

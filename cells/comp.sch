@@ -87,12 +87,27 @@ C {lab_pin.sym} -20 600 0 0 {name=l50 lab=vstore}
 C {lab_pin.sym} 20 570 0 1 {name=l51 lab=vstore}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vstore}
 T {; leakage pull-up, trip rests low without ibias} 60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 800 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 830 0 1 {name=l69 lab=stage2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 800 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 830 0 1 {name=l69 lab=readyb}
 C {lab_pin.sym} 1240 800 0 0 {name=l70 lab=ready}
 C {lab_pin.sym} 1280 770 0 1 {name=l71 lab=vstore}
 C {lab_pin.sym} 1280 800 0 1 {name=l72 lab=vstore}
-T {; holds trip low until the reference core runs, because vref lags the tap below about 0.65 V of rail} 1320 790 0 0 0.2 0.2 {}
+T {; ready inverter, 2 um limits the crossbar current while ready rises} 1320 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=M17 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 1 {name=l73 lab=readyb}
+C {lab_pin.sym} 1240 1000 0 0 {name=l74 lab=ready}
+C {lab_pin.sym} 1280 1030 0 1 {name=l75 lab=gnd}
+C {lab_pin.sym} 1280 1000 0 1 {name=l76 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l77 lab=stage1}
+C {lab_pin.sym} 820 1000 0 0 {name=l78 lab=readyb}
+C {lab_pin.sym} 860 1030 0 1 {name=l79 lab=gnd}
+C {lab_pin.sym} 860 1000 0 1 {name=l80 lab=gnd}
+T {; holds trip low until the reference core runs, because vref lags the tap below about 0.65 V of rail. Driven from ready through the inverter, so a lag of ready behind a fast rail rise does not hold it} 900 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1000 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l81 lab=readyb}
+C {lab_pin.sym} 420 1030 0 1 {name=l82 lab=gnd}
+T {; wire estimate} 480 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 630 0 1 {name=l53 lab=trip}
 C {lab_pin.sym} 400 600 0 0 {name=l54 lab=stage2}

@@ -75,4 +75,42 @@ and the fix taken.
        of the 1 ms ramp, the comparator already tripped (tap 0.469 V
        against vref 0.450 V). The static trip lay at 1.033 V, 74 mV below
        the ramp's, because the reference lags the ramp.
-     - See the monitor entries below.
+     - Fixed in the reference by the two entries below. The chain's run
+       from the same preset with the RF off now stays open.
+   * - vref
+     - The stage sinks took their gate from the NMOS diode of the core. On
+       a slow ramp they ran ahead of the half-unit sources and pulled the
+       follower stages down, so vref lagged the rail.
+     - The sinks take their bias from a PMOS unit copy through their own
+       diode.
+   * - vref
+     - Each n-isolation tied to vstore injected about 0.1 nA into its
+       p-well on a 1.3 V/ms ramp and moved vref by 20 to 40 mV.
+     - Each n-isolation tied to its own p-well.
+   * - comp
+     - A PMOS from vstore, gated by the start-up flag ready, held the
+       comparator off. Ready is charged by about 1 nA into 216 fF, so on
+       the chain's rise of 0.6 V/us it fell 0.33 V behind vstore and the
+       PMOS stayed on. From a preset 30 mV below the threshold the switch
+       did not close within 6 us, and on the 10 us ramp it closed 90 us
+       after the top.
+     - Ready drives a small inverter whose output, referred to ground,
+       pulls stage1 low. A lag of ready behind the rail no longer matters
+       once ready is above the inverter's switching point.
+   * - vref
+     - Removing the 216 fF delay on ready, tried first for the fault
+       above, let the start-up kicks stop before the core had settled.
+       On the 1 ms ramp the switch closed at 1.29 V and opened at 0.47 V
+       at tt.
+     - Capacitor kept. The comparator fix above removes the need.
+   * - load_switch
+     - Fed through 10 kohm with no storage capacitor, at ff_hot, the
+       crossbar current of the trip inverter on the slow comparator edge
+       and the charge of the 0.5 pF load sag the rail by more than the
+       hysteresis, so the switch closes twice. Starving the driver from
+       ibias and a Miller capacitor on the switch were tried, but the
+       pg inverter's crossbar on the slower edge kept the sag.
+     - Not fixed. The row stands in the pending list. The same ramp with
+       20 pF of storage on the rail, as in the application, closes once
+       at ff_hot. Inrush limiting with current-limited inverters is the
+       next step.
