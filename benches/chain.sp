@@ -81,11 +81,14 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 set num_threads=1
 
 * ---------------------------------------------------------------- threshold
-* Rail from 0 to 1.3 V in 1 ms with the RF off.
+* Rail from 0 to 1.3 V in 1 ms with the RF off. Below 50 mV of rail pg and
+* half the rail both sit near zero, so a crossing there is not counted.
 save v(vstore) v(pg)
-tran 100n 1.1m 0 1u
+tran 100n 1.1m 0 0.2u
 let pg_half = v(pg) - 0.5*v(vstore)
-meas tran t_rise_s when pg_half=0 rise=1
+let t_rise_s = 0
+meas tran t_live_s when v(vstore)=0.05 rise=1
+meas tran t_rise_s when pg_half=0 rise=1 from=$&t_live_s
 if t_rise_s > 0
   meas tran vrise_v find v(vstore) at=t_rise_s
 else

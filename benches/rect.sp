@@ -73,10 +73,11 @@ set num_threads=1
 save vhold#branch xrect:vss#branch vout src rfp rfn
 
 * ---------------------------------------------------------------- run
-* 400 RF cycles. The figures come from the last 40, and settle_pct compares
-* them with the 40 before.
+* 1200 RF cycles. The figures come from the last 40, and settle_pct compares
+* them with the 40 before. After 400 cycles the output current at tt and
+* -10 dBm still read 3% high, with the input current 2% below it.
 let period = 0.5n
-let tstop  = 400*period
+let tstop  = 1200*period
 let tlast  = tstop - 40*period
 let tprev  = tstop - 80*period
 tran 5p $&tstop

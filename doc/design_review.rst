@@ -28,7 +28,9 @@ The findings and their coverage are listed in the following table.
        plain stage needs over 1 pF of input capacitance for 12 uA.
      - blocking
      - Threshold compensation in every stage, isolated NMOS with bulk on
-       source, seven stages, about 55 fF per stage.
+       source. The NMOS and PMOS of one side carry 48 fF of gate
+       capacitance at tt (``make device-char``), inside the 55 fF
+       budget. Nine stages, after six, seven and eight were run.
      - ``make device-char``; bench rect at tt and ss_cold, -10 and -14 dBm.
    * - DR2
      - The match was solved for the wrong load and left out the stages'
@@ -42,7 +44,7 @@ The findings and their coverage are listed in the following table.
        exceed V_out / (N V_d).
      - major
      - Budget rebased on a 45% share and a 35% rectifier. The 30% stretch
-       row is not expected at seven stages.
+       row is not expected at nine stages either.
      - Bench rect prints eff_pct and vd_mv at every corner.
    * - DR4
      - An NMOS across the top segment, gated by pg, cannot conduct at the
@@ -80,7 +82,7 @@ The findings and their coverage are listed in the following table.
        centred on the 1 ms ramp.
      - Bench ref_dc at every corner; ramp_slow with 30 samples.
    * - DR9
-     - Seven stages reach about 1.8 V open circuit, above the rail range.
+     - The stack reaches about 1.8 V open circuit, above the rail range.
      - minor
      - The chain prints the storage peak. The shunt clamp is the first
        addition after the specification is built.
@@ -103,8 +105,10 @@ The findings and their coverage are listed in the following table.
      - A threshold-difference reference cancels at ss and ff but doubles
        its shift at sf and fs.
      - major
-     - The reference is measured at sf and fs before its structure is kept.
-     - Bench ref_dc at sf and fs, in the crossing run.
+     - The reference is to be measured at sf and fs before its structure
+       is kept. Not run yet.
+     - Bench ref_dc at sf and fs, in the crossing run, which is listed as
+       pending.
    * - SR3
      - The compensated gates stay forward biased with RF off and leak from
        the storage, and every rect row is at 1.0 V.
@@ -118,7 +122,9 @@ The findings and their coverage are listed in the following table.
      - blocking
      - The rect bench also prints the current from ground into the first
        stage, which equals the output current only when settled.
-     - Bench rect (iin_ua against iout_ua).
+     - Bench rect, row rect_settled (io_diff_pct). It showed that 400
+       cycles overstated the tt current by 3%, so the bench runs 1200.
+       At -14 dBm the row is still missed and listed as pending.
    * - SR5
      - A signed model error passes a lone maximum however low the model
        reads.

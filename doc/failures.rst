@@ -71,6 +71,14 @@ and the fix taken.
        the solver took steps of milliseconds between them.
      - The ramp transient takes a maximum step of 1 us.
    * - chain
+     - At ss_cold the same ramp stopped at 0.864 ms, as the switch closed,
+       with a time step too small in the well diode of the first stage.
+     - Maximum step of the ramp reduced to 0.2 us, which adds about 8 s.
+   * - chain
+     - At ff_hot pg crossed half of the rail at 7 mV, 5 us into the ramp,
+       and that crossing was taken as the threshold.
+     - Crossings below 50 mV of rail are not counted, as in ramp_slow.
+   * - chain
      - With the storage held at 1.077 V, 30 mV below the rising threshold
        of the 1 ms ramp, the comparator already tripped (tap 0.469 V
        against vref 0.450 V). The static trip lay at 1.033 V, 74 mV below
