@@ -50,9 +50,9 @@ The specification's rows are given first, with the figure of each corner.
 | ramp_fast closings, openings | 10 us up, 1 ms down     | 1 and 1          | 1, 1      | 1, 1      | 1, 1      | ramp_fast    |
 | ramp_fast_vclose   | storage at the closing            | >= 0.98 V        | 1.272 V   | 1.271 V   | 1.280 V   | ramp_fast    |
 | ref_start          | after a 10 us and a 1 ms ramp     | >= 1 nA          | 5.01 nA   | 3.00 nA   | 10.68 nA  | ref_start    |
-| chain_tt, chain_close | -10 dBm, preset 30 mV below vrise | <= 2 us      | CHAIN_TT_CLOSE | CHAIN_SS_CLOSE | CHAIN_FF_CLOSE | chain |
-| chain_pg           | as above                          | <= 2 us          | CHAIN_TT_PG | CHAIN_SS_PG | CHAIN_FF_PG | chain     |
-| chain_closings     | as above                          | 1                | CHAIN_TT_N | CHAIN_SS_N | CHAIN_FF_N | chain       |
+| chain_tt, chain_close | -10 dBm, preset 30 mV below vrise | <= 2 us      | 0.845 us | 0.924 us | 0.659 us | chain |
+| chain_pg           | as above                          | <= 2 us          | 0.829 us | 0.923 us | 0.655 us | chain     |
+| chain_closings     | as above                          | 1                | 1 | 1 | 1 | chain       |
 | model_iout         | model against transistors         | <= 10 %          | not built |           |           |              |
 
 The project's own rows cover the rectifier away from 1.0 V and with the RF
@@ -70,12 +70,15 @@ off, the settling of the rect bench, and the hysteresis switch.
 | ramp_fed_closings  | 1 ms ramp through 10 kohm          | 1               | 1         | 1         | 2         | ramp_fed     |
 | ramp_reclose_closings | rail raised again after opening | 2               | 2         | 2         | 2         | ramp_reclose |
 | ramp_reclose_v     | storage at the second closing      | 0.98 to 1.22 V  | 1.116 V   | 1.112 V   | 1.119 V   | ramp_reclose |
-| chain_rf_off       | preset held, RF off                | 0 closings      | CHAIN_TT_OFF | CHAIN_SS_OFF | CHAIN_FF_OFF | chain |
+| chain_rf_off       | preset held, RF off                | 0 closings      | 0 | 0 | 0 | chain |
 
 On the 10 us ramp the start-up flag of the reference holds the switch open
 until about 70 to 90 us after the rail has reached 1.3 V, which is why
-ramp_fast closes near the top of the rail. In the tt chain run the storage
-peaks at CHAIN_TT_PEAK, since no shunt clamp is built yet.
+ramp_fast closes near the top of the rail. The chain presets the storage
+30 mV below the threshold that it measures on its own 1 ms ramp (1.119 V at
+tt, 1.114 V at ss_cold, 1.121 V at ff_hot). Within its 2 us the storage
+peaks at 1.48 V at tt, 1.44 V at ss_cold and 1.69 V at ff_hot, above the
+1.5 V limit of the sg13_lv devices, because no shunt clamp is built yet.
 
 The stage count was chosen from runs of the rect bench at tt and -10 dBm
 with 400 RF cycles and the matching network solved for nine stages.
@@ -123,7 +126,17 @@ every failing item is listed in signoff/pending, which the check prints.
 
 ## 4. Run time
 
-RUN_TIME
+The following times were measured on one core per ngspice run, with other
+runs sharing the machine.
+
+| Run                                   | Wall time | Per RF cycle |
+|---------------------------------------|----------:|-------------:|
+| chain at tt, whole bench              | 1317 s    | 0.33 s       |
+| rect at ss_cold, -16 dBm, 1200 cycles | 262 s     | 0.22 s       |
+
+The chain's time is almost all in its 4000 RF cycles, so the figure per
+cycle is the whole bench's time divided by 4000. Its 1 ms ramp with the RF
+off takes about 12 s.
 
 ## 5. Layout of the repository
 
