@@ -122,3 +122,16 @@ and the fix taken.
        20 pF of storage on the rail, as in the application, closes once
        at ff_hot. Inrush limiting with current-limited inverters is the
        next step.
+   * - rect
+     - After 400 RF cycles the bench read 17.97 uA at tt and -10 dBm, with
+       the current from ground 2% below it. A run of 1200 cycles gave
+       17.39 uA, so the stage and bias nodes were still discharging into
+       the output.
+     - The bench runs 1200 cycles, and the row rect_settled holds the two
+       currents within 1%.
+   * - rect_core
+     - At ss_cold and -14 dBm the nine-stage core delivers 0.14 uA into
+       1.0 V against the 1.0 uA row. The compensating gate bias comes
+       from the RF swing, so at a small drive it falls together with the
+       drive.
+     - Not fixed. The row stands in the pending list.
