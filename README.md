@@ -80,6 +80,11 @@ tt, 1.114 V at ss_cold, 1.121 V at ff_hot). Within its 2 us the storage
 peaks at 1.48 V at tt, 1.44 V at ss_cold and 1.69 V at ff_hot, above the
 1.5 V limit of the sg13_lv devices, because no shunt clamp is built yet.
 
+At ss_cold the operating point of rect_leak converged only through
+ngspice's transient fallback, which signoff notes, so the 0.35 nA there may
+come from an unsettled node. Node sets on the stage, bias and latch nodes
+did not help.
+
 The stage count was chosen from runs of the rect bench at tt and -10 dBm
 with 400 RF cycles and the matching network solved for nine stages.
 
@@ -117,7 +122,9 @@ Two commands do the whole set-up on a fresh machine and run the design:
 | `make check` | runs the tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make device-char` runs the one-device characterisation that sized the
-rectifier stage. Its results are written to build/device_char.
+rectifier stage. Its results are written to build/device_char. `make venv`
+installs the Python packages of requirements.txt into build/venv, which
+`make check` also does on its own.
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP
 OSDI models, and xschem, with the kit at `$PDK_ROOT/ihp-sg13g2`. Only a run
