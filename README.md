@@ -141,9 +141,11 @@ runs sharing the machine.
 | chain at tt, whole bench              | 1317 s    | 0.33 s       |
 | rect at ss_cold, -16 dBm, 1200 cycles | 262 s     | 0.22 s       |
 
-The chain's time is almost all in its 4000 RF cycles, so the figure per
-cycle is the whole bench's time divided by 4000. Its 1 ms ramp with the RF
-off takes about 12 s.
+A whole `bash .ci/run` on a fresh clone took 24 minutes on 8 cores, with the
+three chain runs in parallel as its longest part. The chain's time is
+almost all in its 4000 RF cycles, so the figure per cycle is the whole
+bench's time divided by 4000. Its 1 ms ramp with the RF off takes about
+12 s.
 
 ## 5. Layout of the repository
 
