@@ -42,6 +42,10 @@ chain: netlists
 	signoff sim signoff/aleth.toml chain --corner tt
 
 # One-device figures per micrometre at tt and ss, each at 27 C and 0 C.
+# Two devices, four lengths and two temperatures, with six drives and one
+# capacitance each, give 112 figures per process.
+DEVICE_FIGURES := 112
+
 device-char:
 	@for process in tt ss; do \
 	    dir=build/device_char/$$process; mkdir -p $$dir; \
@@ -50,9 +54,10 @@ device-char:
 	        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $$process $$slow > $$dir/corner.inc; \
 	    for model in psp103 r3_cmc; do echo "osdi $(OSDI)/$$model.osdi"; done > $$dir/.spiceinit; \
 	    (cd $$dir && ngspice -b $(CURDIR)/benches/device_char.sp > device_char.log 2>&1) || exit 1; \
-	    grep -q '_id_na_per_um = ' $$dir/device_char.log || { echo "device-char: no figures at $$process"; exit 1; }; \
-	    grep -E '_per_um = ' $$dir/device_char.log > $$dir/figures.txt; \
-	    echo "device-char: $$(wc -l < $$dir/figures.txt) figures in $$dir/figures.txt"; \
+	    grep -E '_per_um = [-0-9.e+]+$$' $$dir/device_char.log > $$dir/figures.txt || true; \
+	    count=$$(wc -l < $$dir/figures.txt); \
+	    [ $$count -eq $(DEVICE_FIGURES) ] || { echo "device-char: $$count of $(DEVICE_FIGURES) figures at $$process"; exit 1; }; \
+	    echo "device-char: $$count figures in $$dir/figures.txt"; \
 	done
 
 # ---------------------------------------------------------------- checks
