@@ -8,6 +8,9 @@ found SR1 to SR5. Each finding below gives the failing case, its severity,
 the fix taken or the reason for none, and the run that covers it. Severity
 is *blocking* where a binding row of the specification fails, *major* where
 one is put at risk, and *minor* otherwise.
+The few figures in the table come from ngspice runs of the schematic, or
+of single kit devices for ``make device-char``, in the run named beside
+them.
 
 1. Findings
 ===========

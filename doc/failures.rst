@@ -3,7 +3,10 @@ ALETH design failures
 =======================
 
 Each design failure met while building ALETH is kept here with its cause
-and the fix taken.
+and the fix taken. Every figure comes from an ngspice run of the schematic,
+with junction areas and estimated wire loads, in the bench and at the corner
+that the entry names. Where an entry gives a figure from a variant of a
+bench, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +102,8 @@ and the fix taken.
      - A PMOS from vstore, gated by the start-up flag ready, held the
        comparator off. Ready is charged by about 1 nA into 216 fF, so on
        the chain's rise of 0.6 V/us it fell 0.33 V behind vstore and the
-       PMOS stayed on. From a preset 30 mV below the threshold the switch
+       PMOS stayed on. In a run of the monitor alone from a preset 30 mV
+       below the threshold, with the rail rising at 0.6 V/us, the switch
        did not close within 6 us, and on the 10 us ramp it closed 90 us
        after the top.
      - Ready drives a small inverter whose output, referred to ground,
@@ -108,8 +112,8 @@ and the fix taken.
    * - vref
      - Removing the 216 fF delay on ready, tried first for the fault
        above, let the start-up kicks stop before the core had settled.
-       On the 1 ms ramp the switch closed at 1.29 V and opened at 0.47 V
-       at tt.
+       In ramp_slow at tt with that capacitor removed, the switch closed
+       at 1.29 V and opened at 0.47 V.
      - Capacitor kept. The comparator fix above removes the need.
    * - load_switch
      - Fed through 10 kohm with no storage capacitor, at ff_hot, the
@@ -118,10 +122,10 @@ and the fix taken.
        hysteresis, so the switch closes twice. Starving the driver from
        ibias and a Miller capacitor on the switch were tried, but the
        pg inverter's crossbar on the slower edge kept the sag.
-     - Not fixed. The row stands in the pending list. The same ramp with
-       20 pF of storage on the rail, as in the application, closes once
-       at ff_hot. Inrush limiting with current-limited inverters is the
-       next step.
+     - Not fixed. The row stands in the pending list. A variant of
+       ramp_fed with 20 pF of storage on the rail, as in the application,
+       closes once at ff_hot. Inrush limiting with current-limited
+       inverters is the next step.
    * - rect
      - After 400 RF cycles the bench read 17.97 uA at tt and -10 dBm, with
        the current from ground 2% below it. A run of 1200 cycles gave
