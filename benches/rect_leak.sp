@@ -15,7 +15,9 @@ xrect   rfp     rfn     vout    0       rect_core
 vhold   vout    0       {vdd}
 chold   vout    0       2p
 
-.options method=gear reltol=1e-4
+* Gmin stepping fails on the stacked subthreshold devices at ss_cold, so
+* the operating point is reached by source stepping in small steps.
+.options method=gear reltol=1e-4 srcsteps=1000 itl1=2000
 
 .control
 set num_threads=1

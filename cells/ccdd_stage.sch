@@ -4,164 +4,206 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=rfp}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=rfn}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=vlo}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=vhi}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -530 0 1 {name=l101 lab=rfp}
-C {lab_pin.sym} 0 -470 0 1 {name=l102 lab=a}
-T {; 600 fF, ten times the load of node a} 60 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -380 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -410 0 1 {name=l103 lab=rfn}
-C {lab_pin.sym} 0 -350 0 1 {name=l104 lab=b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l105 lab=a}
-C {lab_pin.sym} -20 -200 0 0 {name=l106 lab=gn1}
-C {lab_pin.sym} 20 -170 0 1 {name=l107 lab=vlo}
-C {lab_pin.sym} 20 -200 0 1 {name=l108 lab=vlo}
-T {; L 0.5u gives the most current per fF at ss and 0 C} 70 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 1 {name=l109 lab=b}
-C {lab_pin.sym} -20 -80 0 0 {name=l110 lab=gn2}
-C {lab_pin.sym} 20 -50 0 1 {name=l111 lab=vlo}
-C {lab_pin.sym} 20 -80 0 1 {name=l112 lab=vlo}
-C {sg13g2_pr/isolbox.sym} 0 100 0 0 {name=D1 model=isolbox l=8e-6 w=12e-6 spiceprefix=X}
-C {lab_pin.sym} 0 40 0 1 {name=l113 lab=vlo}
-C {lab_pin.sym} 0 100 0 1 {name=l114 lab=vhi}
-C {lab_pin.sym} 0 160 0 1 {name=l115 lab=gnd}
-T {; encloses M1, M2, M21 and M22} 60 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -230 0 1 {name=l116 lab=vhi}
-C {lab_pin.sym} 480 -200 0 0 {name=l117 lab=gp1}
-C {lab_pin.sym} 520 -170 0 1 {name=l118 lab=a}
-C {lab_pin.sym} 520 -200 0 1 {name=l119 lab=vhi}
-T {; 20u at 0.13u, 0.25u at equal capacitance passed 20% less in the stack} 570 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -110 0 1 {name=l120 lab=vhi}
-C {lab_pin.sym} 480 -80 0 0 {name=l121 lab=gp2}
-C {lab_pin.sym} 520 -50 0 1 {name=l122 lab=b}
-C {lab_pin.sym} 520 -80 0 1 {name=l123 lab=vhi}
-C {sg13g2_pr/cap_cmim.sym} 500 -500 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -530 0 1 {name=l124 lab=rfn}
-C {lab_pin.sym} 500 -470 0 1 {name=l125 lab=gn1}
-T {; 400 fF, 94% of the line swing reaches the gate} 560 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 -500 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 -530 0 1 {name=l126 lab=rfp}
-C {lab_pin.sym} 620 -470 0 1 {name=l127 lab=gn2}
-C {sg13g2_pr/cap_cmim.sym} 740 -500 0 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -530 0 1 {name=l128 lab=rfn}
-C {lab_pin.sym} 740 -470 0 1 {name=l129 lab=gp1}
-C {sg13g2_pr/cap_cmim.sym} 860 -500 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 -530 0 1 {name=l130 lab=rfp}
-C {lab_pin.sym} 860 -470 0 1 {name=l131 lab=gp2}
-C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=R1 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -230 0 1 {name=l132 lab=gn1}
-C {lab_pin.sym} 1000 -170 0 1 {name=l133 lab=nbias}
-T {; 300 kohm, 130 ns on the gate node, 1.3 uW of RF loss in all} 1060 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1120 -200 0 0 {name=R2 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 -230 0 1 {name=l134 lab=gn2}
-C {lab_pin.sym} 1120 -170 0 1 {name=l135 lab=nbias}
-C {sg13g2_pr/rhigh.sym} 1240 -200 0 0 {name=R3 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 -230 0 1 {name=l136 lab=gp1}
-C {lab_pin.sym} 1240 -170 0 1 {name=l137 lab=pbias}
-C {sg13g2_pr/rhigh.sym} 1360 -200 0 0 {name=R4 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 -230 0 1 {name=l138 lab=gp2}
-C {lab_pin.sym} 1360 -170 0 1 {name=l139 lab=pbias}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C7 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l140 lab=vhi}
-C {lab_pin.sym} 1000 130 0 1 {name=l141 lab=vlo}
-T {; 0.5 pF, 6 mV ripple at 12 uA} 1060 90 0 0 0.2 0.2 {}
-T {; Unloaded replica stages hold each gate rail one open-circuit stage voltage from the device source, so a stage keeps its bias when its share of the stack falls} 0 300 0 0 0.2 0.2 {}
+T {; typed by ccdd_stage_sch.py} -300 -1040 0 0 0.2 0.2 {}
+C {iopin.sym} -500 -600 0 0 {name=p1 lab=rfp}
+C {iopin.sym} -500 -560 0 0 {name=p2 lab=rfn}
+C {iopin.sym} -500 -520 0 0 {name=p3 lab=vlo}
+C {iopin.sym} -500 -480 0 0 {name=p4 lab=vhi}
+C {iopin.sym} -500 -440 0 0 {name=p5 lab=gnd}
+T {; Differential-drive stage. Each branch node is pumped from vlo to vhi by one NMOS and one PMOS, whose gates take the opposite line through a capacitor} -300 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {; 20u at 0.13u. 15u, 30u and 0.25u passed less at ss, 0 C and -14 dBm or at ff, 70 C and -10 dBm} -420 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vhi}
+C {lab_pin.sym} 20 -100 0 1 {name=l2 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {; L 0.5u gives the most current per fF at ss and 0 C} -420 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vlo}
+C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vlo}
+N 20 -70 20 0 {lab=a}
+N 20 0 20 70 {lab=a}
+C {sg13g2_pr/cap_cmim.sym} 120 -30 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {; 600 fF, ten times the load of node a} 60 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -60 0 1 {name=l5 lab=rfp}
+C {sg13g2_pr/cap_cpara.sym} 180 30 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 180 60 0 1 {name=l6 lab=gnd}
+N 20 0 120 0 {lab=a}
+N 120 0 180 0 {lab=a}
+C {sg13g2_pr/cap_cmim.sym} -100 -130 0 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+T {; 400 fF, 94% of the line swing reaches the gate} -420 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 -160 0 0 {name=l7 lab=rfn}
+C {sg13g2_pr/rhigh.sym} -180 -130 2 0 {name=R3 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} -260 -70 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -260 -40 0 1 {name=l8 lab=gnd}
+N -20 -100 -100 -100 {lab=gp1}
+N -100 -100 -180 -100 {lab=gp1}
+N -180 -100 -260 -100 {lab=gp1}
+C {sg13g2_pr/cap_cmim.sym} -100 70 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 40 0 0 {name=l9 lab=rfn}
+C {sg13g2_pr/rhigh.sym} -180 130 0 0 {name=R1 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {; 300 kohm, 130 ns on the gate node, 1.3 uW of RF loss in all} -420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -260 130 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -260 160 0 1 {name=l10 lab=gnd}
+N -20 100 -100 100 {lab=gn1}
+N -100 100 -180 100 {lab=gn1}
+N -180 100 -260 100 {lab=gn1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -130 0 0 {name=l11 lab=vhi}
+C {lab_pin.sym} 580 -100 0 0 {name=l12 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 1 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 130 0 0 {name=l13 lab=vlo}
+C {lab_pin.sym} 580 100 0 0 {name=l14 lab=vlo}
+N 580 -70 580 0 {lab=b}
+N 580 0 580 70 {lab=b}
+C {sg13g2_pr/cap_cmim.sym} 480 -30 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -60 0 0 {name=l15 lab=rfn}
+C {sg13g2_pr/cap_cpara.sym} 420 30 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 60 0 1 {name=l16 lab=gnd}
+N 580 0 480 0 {lab=b}
+N 480 0 420 0 {lab=b}
+C {sg13g2_pr/cap_cmim.sym} 700 -130 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -160 0 1 {name=l17 lab=rfp}
+C {sg13g2_pr/rhigh.sym} 780 -130 2 0 {name=R4 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 860 -70 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 860 -40 0 1 {name=l18 lab=gnd}
+N 620 -100 700 -100 {lab=gp2}
+N 700 -100 780 -100 {lab=gp2}
+N 780 -100 860 -100 {lab=gp2}
+C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 40 0 1 {name=l19 lab=rfp}
+C {sg13g2_pr/rhigh.sym} 780 130 0 0 {name=R2 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 860 130 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 860 160 0 1 {name=l20 lab=gnd}
+N 620 100 700 100 {lab=gn2}
+N 700 100 780 100 {lab=gn2}
+N 780 100 860 100 {lab=gn2}
+N -180 160 -180 220 {lab=nbias}
+N -180 220 240 220 {lab=nbias}
+N 240 220 780 220 {lab=nbias}
+N 780 220 780 160 {lab=nbias}
+N -180 -160 -180 -220 {lab=pbias}
+N -180 -220 240 -220 {lab=pbias}
+N 240 -220 780 -220 {lab=pbias}
+N 780 -220 780 -160 {lab=pbias}
+C {sg13g2_pr/isolbox.sym} 300 360 0 0 {name=D1 model=isolbox l=8e-6 w=12e-6 spiceprefix=X}
+T {; encloses M1, M2, M21 and M22} 360 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 300 0 1 {name=l21 lab=vlo}
+C {lab_pin.sym} 300 360 0 1 {name=l22 lab=vhi}
+C {lab_pin.sym} 300 420 0 1 {name=l23 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=C7 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+T {; 0.5 pF, 6 mV ripple at 12 uA} 360 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -360 0 1 {name=l24 lab=vhi}
+C {lab_pin.sym} 300 -300 0 1 {name=l25 lab=vlo}
+C {sg13g2_pr/cap_cpara.sym} 1000 -330 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 -360 0 1 {name=l26 lab=rfp}
+C {lab_pin.sym} 1000 -300 0 1 {name=l27 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1100 -330 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 -360 0 1 {name=l28 lab=rfn}
+C {lab_pin.sym} 1100 -300 0 1 {name=l29 lab=gnd}
+T {; wire estimate} 1000 -260 0 0 0.2 0.2 {}
+T {; Unloaded replica stage. nbias sits one open-circuit stage voltage above vlo} -300 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C21 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 470 0 1 {name=l142 lab=rfp}
-C {lab_pin.sym} 0 530 0 1 {name=l143 lab=ua}
-T {; 50 fF, the replica loads ua with a few fF} 60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 500 0 0 {name=C22 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 120 470 0 1 {name=l144 lab=rfn}
-C {lab_pin.sym} 120 530 0 1 {name=l145 lab=ub}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l146 lab=ua}
-C {lab_pin.sym} -20 700 0 0 {name=l147 lab=ub}
-C {lab_pin.sym} 20 730 0 1 {name=l148 lab=vlo}
-C {lab_pin.sym} 20 700 0 1 {name=l149 lab=vlo}
-T {; unloaded, so 1 um passes its leakage} 70 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 790 0 1 {name=l150 lab=ub}
-C {lab_pin.sym} -20 820 0 0 {name=l151 lab=ua}
-C {lab_pin.sym} 20 850 0 1 {name=l152 lab=vlo}
-C {lab_pin.sym} 20 820 0 1 {name=l153 lab=vlo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M23 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l154 lab=nbias}
-C {lab_pin.sym} 480 700 0 0 {name=l155 lab=ub}
-C {lab_pin.sym} 520 730 0 1 {name=l156 lab=ua}
-C {lab_pin.sym} 520 700 0 1 {name=l157 lab=nbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 820 0 0 {name=M24 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 790 0 1 {name=l158 lab=nbias}
-C {lab_pin.sym} 480 820 0 0 {name=l159 lab=ua}
-C {lab_pin.sym} 520 850 0 1 {name=l160 lab=ub}
-C {lab_pin.sym} 520 820 0 1 {name=l161 lab=nbias}
-C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C23 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 1 {name=l162 lab=nbias}
-C {lab_pin.sym} 1000 730 0 1 {name=l163 lab=vlo}
-T {; 50 fF, holds the bias against gate coupling} 1060 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C31 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 1 {name=l164 lab=rfp}
-C {lab_pin.sym} 0 1130 0 1 {name=l165 lab=la}
-C {sg13g2_pr/cap_cmim.sym} 120 1100 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 120 1070 0 1 {name=l166 lab=rfn}
-C {lab_pin.sym} 120 1130 0 1 {name=l167 lab=lb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l168 lab=la}
-C {lab_pin.sym} -20 1300 0 0 {name=l169 lab=lb}
-C {lab_pin.sym} 20 1330 0 1 {name=l170 lab=pbias}
-C {lab_pin.sym} 20 1300 0 1 {name=l171 lab=pbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1390 0 1 {name=l172 lab=lb}
-C {lab_pin.sym} -20 1420 0 0 {name=l173 lab=la}
-C {lab_pin.sym} 20 1450 0 1 {name=l174 lab=pbias}
-C {lab_pin.sym} 20 1420 0 1 {name=l175 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1300 0 0 {name=M33 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 1 {name=l176 lab=vhi}
-C {lab_pin.sym} 480 1300 0 0 {name=l177 lab=lb}
-C {lab_pin.sym} 520 1330 0 1 {name=l178 lab=la}
-C {lab_pin.sym} 520 1300 0 1 {name=l179 lab=vhi}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1420 0 0 {name=M34 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1390 0 1 {name=l180 lab=vhi}
-C {lab_pin.sym} 480 1420 0 0 {name=l181 lab=la}
-C {lab_pin.sym} 520 1450 0 1 {name=l182 lab=lb}
-C {lab_pin.sym} 520 1420 0 1 {name=l183 lab=vhi}
-C {sg13g2_pr/cap_cmim.sym} 1000 1300 0 0 {name=C33 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1270 0 1 {name=l184 lab=vhi}
-C {lab_pin.sym} 1000 1330 0 1 {name=l185 lab=pbias}
-C {sg13g2_pr/isolbox.sym} 1000 1600 0 0 {name=D31 model=isolbox l=4e-6 w=4e-6 spiceprefix=X}
-C {lab_pin.sym} 1000 1540 0 1 {name=l186 lab=pbias}
-C {lab_pin.sym} 1000 1600 0 1 {name=l187 lab=vhi}
-C {lab_pin.sym} 1000 1660 0 1 {name=l188 lab=gnd}
-T {; own well for M31 and M32 at pbias} 1060 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 1 {name=l189 lab=rfp}
-C {lab_pin.sym} 1300 130 0 1 {name=l190 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l191 lab=rfn}
-C {lab_pin.sym} 1400 130 0 1 {name=l192 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=l193 lab=a}
-C {lab_pin.sym} 1500 130 0 1 {name=l194 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1600 100 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 70 0 1 {name=l195 lab=b}
-C {lab_pin.sym} 1600 130 0 1 {name=l196 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1700 100 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1700 70 0 1 {name=l197 lab=gn1}
-C {lab_pin.sym} 1700 130 0 1 {name=l198 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 70 0 1 {name=l199 lab=gn2}
-C {lab_pin.sym} 1800 130 0 1 {name=l200 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1900 100 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 70 0 1 {name=l201 lab=gp1}
-C {lab_pin.sym} 1900 130 0 1 {name=l202 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2000 100 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 70 0 1 {name=l203 lab=gp2}
-C {lab_pin.sym} 2000 130 0 1 {name=l204 lab=gnd}
-T {; wire estimate} 1300 160 0 0 0.2 0.2 {}
+T {; 50 fF, the replica loads ua with a few fF} -420 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 470 0 1 {name=l30 lab=rfp}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C22 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 1 {name=l31 lab=rfn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M23 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 760 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {; unloaded, so 1 um passes its leakage} -420 770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 790 0 1 {name=l32 lab=vlo}
+C {lab_pin.sym} 170 760 0 1 {name=l33 lab=vlo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 600 0 1 {name=M24 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 760 0 1 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 790 0 0 {name=l34 lab=vlo}
+C {lab_pin.sym} 430 760 0 0 {name=l35 lab=vlo}
+N 170 630 170 680 {lab=ua}
+N 170 680 170 730 {lab=ua}
+N 430 630 430 710 {lab=ub}
+N 430 710 430 730 {lab=ub}
+N 0 530 0 680 {lab=ua}
+N 0 680 170 680 {lab=ua}
+N 170 680 280 680 {lab=ua}
+N 280 680 280 650 {lab=ua}
+N 280 650 500 650 {lab=ua}
+N 470 600 500 600 {lab=ua}
+N 500 600 500 650 {lab=ua}
+N 500 650 500 760 {lab=ua}
+N 500 760 470 760 {lab=ua}
+N 600 530 600 710 {lab=ub}
+N 600 710 430 710 {lab=ub}
+N 430 710 100 710 {lab=ub}
+N 130 600 100 600 {lab=ub}
+N 100 600 100 710 {lab=ub}
+N 100 710 100 760 {lab=ub}
+N 100 760 130 760 {lab=ub}
+N 170 600 170 570 {lab=nbias}
+N 170 570 170 540 {lab=nbias}
+N 170 540 240 540 {lab=nbias}
+N 240 540 300 540 {lab=nbias}
+N 300 540 430 540 {lab=nbias}
+N 430 540 430 570 {lab=nbias}
+N 430 570 430 600 {lab=nbias}
+C {sg13g2_pr/cap_cmim.sym} 300 570 0 0 {name=C23 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {; 50 fF, holds the bias against gate coupling} 660 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 600 0 1 {name=l36 lab=vlo}
+N 240 220 240 540 {lab=nbias}
+T {; Replica stage clamped between pbias and vlo, so pbias sits one stage voltage plus one open-circuit} -300 -1060 0 0 0.2 0.2 {}
+T {; stage voltage below vhi. The PMOS, the weaker device at ss and 0 C, gets the stage voltage as static bias} -300 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -880 0 0 {name=C31 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -910 0 1 {name=l37 lab=rfp}
+C {sg13g2_pr/cap_cmim.sym} 600 -880 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -910 0 1 {name=l38 lab=rfn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -760 0 0 {name=M33 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -790 0 1 {name=l39 lab=vlo}
+C {lab_pin.sym} 170 -760 0 1 {name=l40 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -600 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -760 0 1 {name=M34 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 -790 0 0 {name=l41 lab=vlo}
+C {lab_pin.sym} 430 -760 0 0 {name=l42 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -600 0 1 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 170 -730 170 -680 {lab=la}
+N 170 -680 170 -630 {lab=la}
+N 430 -730 430 -650 {lab=lb}
+N 430 -650 430 -630 {lab=lb}
+N 0 -850 0 -680 {lab=la}
+N 0 -680 170 -680 {lab=la}
+N 170 -680 280 -680 {lab=la}
+N 280 -680 280 -710 {lab=la}
+N 280 -710 500 -710 {lab=la}
+N 470 -760 500 -760 {lab=la}
+N 500 -760 500 -710 {lab=la}
+N 500 -710 500 -600 {lab=la}
+N 500 -600 470 -600 {lab=la}
+N 600 -850 600 -650 {lab=lb}
+N 600 -650 430 -650 {lab=lb}
+N 430 -650 100 -650 {lab=lb}
+N 130 -760 100 -760 {lab=lb}
+N 100 -760 100 -650 {lab=lb}
+N 100 -650 100 -600 {lab=lb}
+N 100 -600 130 -600 {lab=lb}
+N 170 -600 170 -570 {lab=pbias}
+N 170 -570 170 -540 {lab=pbias}
+N 170 -540 240 -540 {lab=pbias}
+N 240 -540 300 -540 {lab=pbias}
+N 300 -540 430 -540 {lab=pbias}
+N 430 -540 430 -570 {lab=pbias}
+N 430 -570 430 -600 {lab=pbias}
+N 430 -540 640 -540 {lab=pbias}
+C {sg13g2_pr/cap_cmim.sym} 300 -570 0 0 {name=C33 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -600 0 1 {name=l43 lab=vhi}
+C {sg13g2_pr/isolbox.sym} 640 -480 0 0 {name=D31 model=isolbox l=4e-6 w=4e-6 spiceprefix=X}
+T {; own well for M31 and M32 at pbias} 700 -490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -480 0 1 {name=l44 lab=vhi}
+C {lab_pin.sym} 640 -420 0 1 {name=l45 lab=gnd}
+N 240 -220 240 -540 {lab=pbias}
+C {lab_wire.sym} 20 0 0 0 {name=l46 lab=a}
+C {lab_wire.sym} 580 0 0 0 {name=l47 lab=b}
+C {lab_wire.sym} -100 100 0 0 {name=l48 lab=gn1}
+C {lab_wire.sym} -100 -100 0 0 {name=l49 lab=gp1}
+C {lab_wire.sym} 700 100 0 0 {name=l50 lab=gn2}
+C {lab_wire.sym} 700 -100 0 0 {name=l51 lab=gp2}
+C {lab_wire.sym} 240 220 0 0 {name=l52 lab=nbias}
+C {lab_wire.sym} 240 -220 0 0 {name=l53 lab=pbias}
+C {lab_wire.sym} 170 680 0 0 {name=l54 lab=ua}
+C {lab_wire.sym} 430 710 0 0 {name=l55 lab=ub}
+C {lab_wire.sym} 170 -680 0 0 {name=l56 lab=la}
+C {lab_wire.sym} 430 -650 0 0 {name=l57 lab=lb}
