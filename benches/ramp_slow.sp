@@ -16,7 +16,9 @@ rl    vload   0  1meg
 .control
 set num_threads=1
 save v(vstore) v(vload)
-tran 0.2u 2m
+* A 50 ns step cap carries the opening edge at ff_hot, where one mismatch
+* sample stopped with a time step too small in a well diode of vref.
+tran 0.2u 2m 0 50n
 
 * switch events
 * Below 50 mV of rail both vload and vstore/2 sit near zero, so crossings
