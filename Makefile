@@ -13,9 +13,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists chain device-char check test signoff pending clean
+.PHONY: all venv netlists layout rules chain crossings device-char check test signoff pending clean
 
-all: netlists
+all: netlists layout
 
 # ---------------------------------------------------------------- python
 
@@ -36,10 +36,42 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@
 
+# ---------------------------------------------------------------- layout
+# Magic cannot extract an isolbox, so its capacitance extraction is merged
+# with the isolboxes into the netlist that the core's sign-off simulates.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(VENV)/bin/python
+
+layout: build/layout/rect_core.spice build/cells/subckt/match.spice
+
+build/layout/rect_core.gds: layout/rect_core.py | venv
+	$(PYTHON_EXE) layout/rect_core.py
+
+build/layout/rect_core.spice: build/layout/rect_core.gds layout/extract.tcl layout/merge_extracted.py
+	rm -f build/layout/rect_flat.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	@test -s build/layout/rect_flat.spice
+	$(PYTHON_EXE) layout/merge_extracted.py build/layout/rect_flat.spice $< $@
+
+# The match with a real .subckt line, for the core's own bench
+build/cells/subckt/match.spice: cells/match.sch
+	@mkdir -p build/cells/subckt $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells/subckt $<
+	@test -s $@
+
+# LU.b tie distance and wide-line spacing on the drawn core
+rules: build/layout/rect_core.gds
+	$(PYTHON_EXE) layout/rule_measure.py build/layout/rect_core.gds rect_core
+
 # ---------------------------------------------------------------- benches
 
-chain: netlists
+chain: netlists layout
 	signoff sim signoff/aleth.toml chain --corner tt
+
+# Crossed corners, kept out of CI
+crossings: netlists layout
+	signoff run signoff-crossings/crossings.toml
 
 # One-device figures per micrometre at tt and ss, each at 27 C and 0 C.
 # Two devices, four lengths and two temperatures, with six drives and one
@@ -62,10 +94,10 @@ device-char:
 
 # ---------------------------------------------------------------- checks
 
-test: venv netlists
+test: venv netlists layout
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout rules
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:

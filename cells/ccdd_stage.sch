@@ -24,58 +24,40 @@ N 20 0 20 70 {lab=a}
 C {sg13g2_pr/cap_cmim.sym} 120 -30 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {; 600 fF, ten times the load of node a} 60 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -60 0 1 {name=l5 lab=rfp}
-C {sg13g2_pr/cap_cpara.sym} 180 30 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 180 60 0 1 {name=l6 lab=gnd}
 N 20 0 120 0 {lab=a}
-N 120 0 180 0 {lab=a}
 C {sg13g2_pr/cap_cmim.sym} -100 -130 0 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 T {; 400 fF, 94% of the line swing reaches the gate} -420 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} -100 -160 0 0 {name=l7 lab=rfn}
+C {lab_pin.sym} -100 -160 0 0 {name=l6 lab=rfn}
 C {sg13g2_pr/rhigh.sym} -180 -130 2 0 {name=R3 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} -260 -70 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -260 -40 0 1 {name=l8 lab=gnd}
 N -20 -100 -100 -100 {lab=gp1}
 N -100 -100 -180 -100 {lab=gp1}
-N -180 -100 -260 -100 {lab=gp1}
 C {sg13g2_pr/cap_cmim.sym} -100 70 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 40 0 0 {name=l9 lab=rfn}
+C {lab_pin.sym} -100 40 0 0 {name=l7 lab=rfn}
 C {sg13g2_pr/rhigh.sym} -180 130 0 0 {name=R1 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {; 300 kohm, 130 ns on the gate node, 1.3 uW of RF loss in all} -420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -260 130 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -260 160 0 1 {name=l10 lab=gnd}
 N -20 100 -100 100 {lab=gn1}
 N -100 100 -180 100 {lab=gn1}
-N -180 100 -260 100 {lab=gn1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -130 0 0 {name=l11 lab=vhi}
-C {lab_pin.sym} 580 -100 0 0 {name=l12 lab=vhi}
+C {lab_pin.sym} 580 -130 0 0 {name=l8 lab=vhi}
+C {lab_pin.sym} 580 -100 0 0 {name=l9 lab=vhi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 1 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 130 0 0 {name=l13 lab=vlo}
-C {lab_pin.sym} 580 100 0 0 {name=l14 lab=vlo}
+C {lab_pin.sym} 580 130 0 0 {name=l10 lab=vlo}
+C {lab_pin.sym} 580 100 0 0 {name=l11 lab=vlo}
 N 580 -70 580 0 {lab=b}
 N 580 0 580 70 {lab=b}
 C {sg13g2_pr/cap_cmim.sym} 480 -30 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -60 0 0 {name=l15 lab=rfn}
-C {sg13g2_pr/cap_cpara.sym} 420 30 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 60 0 1 {name=l16 lab=gnd}
+C {lab_pin.sym} 480 -60 0 0 {name=l12 lab=rfn}
 N 580 0 480 0 {lab=b}
-N 480 0 420 0 {lab=b}
 C {sg13g2_pr/cap_cmim.sym} 700 -130 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -160 0 1 {name=l17 lab=rfp}
+C {lab_pin.sym} 700 -160 0 1 {name=l13 lab=rfp}
 C {sg13g2_pr/rhigh.sym} 780 -130 2 0 {name=R4 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 860 -70 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 860 -40 0 1 {name=l18 lab=gnd}
 N 620 -100 700 -100 {lab=gp2}
 N 700 -100 780 -100 {lab=gp2}
-N 780 -100 860 -100 {lab=gp2}
 C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 40 0 1 {name=l19 lab=rfp}
+C {lab_pin.sym} 700 40 0 1 {name=l14 lab=rfp}
 C {sg13g2_pr/rhigh.sym} 780 130 0 0 {name=R2 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 860 130 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 860 160 0 1 {name=l20 lab=gnd}
 N 620 100 700 100 {lab=gn2}
 N 700 100 780 100 {lab=gn2}
-N 780 100 860 100 {lab=gn2}
 N -180 160 -180 220 {lab=nbias}
 N -180 220 240 220 {lab=nbias}
 N 240 220 780 220 {lab=nbias}
@@ -86,35 +68,28 @@ N 240 -220 780 -220 {lab=pbias}
 N 780 -220 780 -160 {lab=pbias}
 C {sg13g2_pr/isolbox.sym} 300 360 0 0 {name=D1 model=isolbox l=8e-6 w=12e-6 spiceprefix=X}
 T {; encloses M1, M2, M21 and M22} 360 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 300 0 1 {name=l21 lab=vlo}
-C {lab_pin.sym} 300 360 0 1 {name=l22 lab=vhi}
-C {lab_pin.sym} 300 420 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 300 300 0 1 {name=l15 lab=vlo}
+C {lab_pin.sym} 300 360 0 1 {name=l16 lab=vhi}
+C {lab_pin.sym} 300 420 0 1 {name=l17 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=C7 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 T {; 0.5 pF, 6 mV ripple at 12 uA} 360 -340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -360 0 1 {name=l24 lab=vhi}
-C {lab_pin.sym} 300 -300 0 1 {name=l25 lab=vlo}
-C {sg13g2_pr/cap_cpara.sym} 1000 -330 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -360 0 1 {name=l26 lab=rfp}
-C {lab_pin.sym} 1000 -300 0 1 {name=l27 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1100 -330 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 -360 0 1 {name=l28 lab=rfn}
-C {lab_pin.sym} 1100 -300 0 1 {name=l29 lab=gnd}
-T {; wire estimate} 1000 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -360 0 1 {name=l18 lab=vhi}
+C {lab_pin.sym} 300 -300 0 1 {name=l19 lab=vlo}
 T {; Unloaded replica stage. nbias sits one open-circuit stage voltage above vlo} -300 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C21 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {; 50 fF, the replica loads ua with a few fF} -420 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 470 0 1 {name=l30 lab=rfp}
+C {lab_pin.sym} 0 470 0 1 {name=l20 lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C22 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 470 0 1 {name=l31 lab=rfn}
+C {lab_pin.sym} 600 470 0 1 {name=l21 lab=rfn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M23 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 760 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {; unloaded, so 1 um passes its leakage} -420 770 0 0 0.2 0.2 {}
-C {lab_pin.sym} 170 790 0 1 {name=l32 lab=vlo}
-C {lab_pin.sym} 170 760 0 1 {name=l33 lab=vlo}
+C {lab_pin.sym} 170 790 0 1 {name=l22 lab=vlo}
+C {lab_pin.sym} 170 760 0 1 {name=l23 lab=vlo}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 600 0 1 {name=M24 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 760 0 1 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 430 790 0 0 {name=l34 lab=vlo}
-C {lab_pin.sym} 430 760 0 0 {name=l35 lab=vlo}
+C {lab_pin.sym} 430 790 0 0 {name=l24 lab=vlo}
+C {lab_pin.sym} 430 760 0 0 {name=l25 lab=vlo}
 N 170 630 170 680 {lab=ua}
 N 170 680 170 730 {lab=ua}
 N 430 630 430 710 {lab=ub}
@@ -144,21 +119,21 @@ N 430 540 430 570 {lab=nbias}
 N 430 570 430 600 {lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 300 570 0 0 {name=C23 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {; 50 fF, holds the bias against gate coupling} 660 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 600 0 1 {name=l36 lab=vlo}
+C {lab_pin.sym} 300 600 0 1 {name=l26 lab=vlo}
 N 240 220 240 540 {lab=nbias}
 T {; Replica stage clamped between pbias and vlo, so pbias sits one stage voltage plus one open-circuit} -300 -1060 0 0 0.2 0.2 {}
 T {; stage voltage below vhi. The PMOS, the weaker device at ss and 0 C, gets the stage voltage as static bias} -300 -1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -880 0 0 {name=C31 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -910 0 1 {name=l37 lab=rfp}
+C {lab_pin.sym} 0 -910 0 1 {name=l27 lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 600 -880 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -910 0 1 {name=l38 lab=rfn}
+C {lab_pin.sym} 600 -910 0 1 {name=l28 lab=rfn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -760 0 0 {name=M33 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -790 0 1 {name=l39 lab=vlo}
-C {lab_pin.sym} 170 -760 0 1 {name=l40 lab=vhi}
+C {lab_pin.sym} 170 -790 0 1 {name=l29 lab=vlo}
+C {lab_pin.sym} 170 -760 0 1 {name=l30 lab=vhi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -600 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -760 0 1 {name=M34 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 -790 0 0 {name=l41 lab=vlo}
-C {lab_pin.sym} 430 -760 0 0 {name=l42 lab=vhi}
+C {lab_pin.sym} 430 -790 0 0 {name=l31 lab=vlo}
+C {lab_pin.sym} 430 -760 0 0 {name=l32 lab=vhi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 -600 0 1 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 170 -730 170 -680 {lab=la}
 N 170 -680 170 -630 {lab=la}
@@ -189,21 +164,21 @@ N 430 -540 430 -570 {lab=pbias}
 N 430 -570 430 -600 {lab=pbias}
 N 430 -540 640 -540 {lab=pbias}
 C {sg13g2_pr/cap_cmim.sym} 300 -570 0 0 {name=C33 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -600 0 1 {name=l43 lab=vhi}
-C {sg13g2_pr/isolbox.sym} 640 -480 0 0 {name=D31 model=isolbox l=4e-6 w=4e-6 spiceprefix=X}
+C {lab_pin.sym} 300 -600 0 1 {name=l33 lab=vhi}
+C {sg13g2_pr/isolbox.sym} 640 -480 0 0 {name=D31 model=isolbox l=6e-6 w=6.5e-6 spiceprefix=X}
 T {; own well for M31 and M32 at pbias} 700 -490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 640 -480 0 1 {name=l44 lab=vhi}
-C {lab_pin.sym} 640 -420 0 1 {name=l45 lab=gnd}
+C {lab_pin.sym} 640 -480 0 1 {name=l34 lab=vhi}
+C {lab_pin.sym} 640 -420 0 1 {name=l35 lab=gnd}
 N 240 -220 240 -540 {lab=pbias}
-C {lab_wire.sym} 20 0 0 0 {name=l46 lab=a}
-C {lab_wire.sym} 580 0 0 0 {name=l47 lab=b}
-C {lab_wire.sym} -100 100 0 0 {name=l48 lab=gn1}
-C {lab_wire.sym} -100 -100 0 0 {name=l49 lab=gp1}
-C {lab_wire.sym} 700 100 0 0 {name=l50 lab=gn2}
-C {lab_wire.sym} 700 -100 0 0 {name=l51 lab=gp2}
-C {lab_wire.sym} 240 220 0 0 {name=l52 lab=nbias}
-C {lab_wire.sym} 240 -220 0 0 {name=l53 lab=pbias}
-C {lab_wire.sym} 170 680 0 0 {name=l54 lab=ua}
-C {lab_wire.sym} 430 710 0 0 {name=l55 lab=ub}
-C {lab_wire.sym} 170 -680 0 0 {name=l56 lab=la}
-C {lab_wire.sym} 430 -650 0 0 {name=l57 lab=lb}
+C {lab_wire.sym} 20 0 0 0 {name=l36 lab=a}
+C {lab_wire.sym} 580 0 0 0 {name=l37 lab=b}
+C {lab_wire.sym} -100 100 0 0 {name=l38 lab=gn1}
+C {lab_wire.sym} -100 -100 0 0 {name=l39 lab=gp1}
+C {lab_wire.sym} 700 100 0 0 {name=l40 lab=gn2}
+C {lab_wire.sym} 700 -100 0 0 {name=l41 lab=gp2}
+C {lab_wire.sym} 240 220 0 0 {name=l42 lab=nbias}
+C {lab_wire.sym} 240 -220 0 0 {name=l43 lab=pbias}
+C {lab_wire.sym} 170 680 0 0 {name=l44 lab=ua}
+C {lab_wire.sym} 430 710 0 0 {name=l45 lab=ub}
+C {lab_wire.sym} 170 -680 0 0 {name=l46 lab=la}
+C {lab_wire.sym} 430 -650 0 0 {name=l47 lab=lb}

@@ -49,10 +49,9 @@ def mirror_x(offs):
 
 def inst(kind, name, x, y, nets, attrs, rot=0, flip=0, note=None, note_at=None):
     symfile = {'nmos': PR + 'sg13_lv_nmos.sym', 'pmos': PR + 'sg13_lv_pmos.sym',
-               'cap': PR + 'cap_cmim.sym', 'cpara': PR + 'cap_cpara.sym',
+               'cap': PR + 'cap_cmim.sym',
                'res': PR + 'rhigh.sym', 'iso': PR + 'isolbox.sym'}[kind]
-    key = 'cap' if kind == 'cpara' else kind
-    offs = pin_offsets(key, rot)
+    offs = pin_offsets(kind, rot)
     if flip:
         offs = mirror_x(offs)
     out.append('C {%s} %d %d %d %d {name=%s %s}' % (symfile, x, y, rot, flip, name, attrs))
@@ -80,11 +79,6 @@ def pmos(name, x, y, d, g, s, b, flip=0, note=None, note_at=None, sz=None):
 def cap(name, x, y, top, bot, side, rot=0, note=None, note_at=None):
     a = 'model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X' % (side, side)
     return inst('cap', name, x, y, dict(c0=top, c1=bot), a, rot=rot, note=note, note_at=note_at)
-
-
-def cpara(name, x, y, top, c, rot=0):
-    a = 'model=cparasitic C=%s spiceprefix=X' % c
-    return inst('cpara', name, x, y, dict(c0=top, c1='gnd'), a, rot=rot)
 
 
 def res(name, x, y, top, bot, rot=0, note=None, note_at=None):
@@ -144,23 +138,17 @@ lab(m1['S'], 'vlo'); lab(m1['B'], 'vlo')
 wire('a', m3['D'], (20, 0), m1['D'])
 c1 = cap('C1', 120, -30, 'rfp', 'a', '20', note='600 fF, ten times the load of node a', note_at=(60, -90))
 lab(c1['c0'], 'rfp')
-c12 = cpara('C12', 180, 30, 'a', '2f')
-lab(c12['c1'], 'gnd')
-wire('a', (20, 0), c1['c1'], c12['c0'])
+wire('a', (20, 0), c1['c1'])
 
 c5 = cap('C5', -100, -130, 'rfn', 'gp1', '16.3', note='400 fF, 94% of the line swing reaches the gate', note_at=(-420, -250))
 lab(c5['c0'], 'rfn', left=True)
 r3 = res('R3', -180, -130, 'gp1', 'pbias', rot=2)
-c16 = cpara('C16', -260, -70, 'gp1', '1f')
-lab(c16['c1'], 'gnd')
-wire('gp1', m3['G'], c5['c1'], r3['P'], c16['c0'])
+wire('gp1', m3['G'], c5['c1'], r3['P'])
 
 c3 = cap('C3', -100, 70, 'rfn', 'gn1', '16.3')
 lab(c3['c0'], 'rfn', left=True)
 r1 = res('R1', -180, 130, 'gn1', 'nbias', note='300 kohm, 130 ns on the gate node, 1.3 uW of RF loss in all', note_at=(-420, 250))
-c14 = cpara('C14', -260, 130, 'gn1', '1f')
-lab(c14['c1'], 'gnd')
-wire('gn1', m1['G'], c3['c1'], r1['P'], c14['c0'])
+wire('gn1', m1['G'], c3['c1'], r1['P'])
 
 # branch b
 m4 = pmos('M4', 600, -100, 'b', 'gp2', 'vhi', 'vhi', flip=1)
@@ -170,23 +158,17 @@ lab(m2['S'], 'vlo', left=True); lab(m2['B'], 'vlo', left=True)
 wire('b', m4['D'], (580, 0), m2['D'])
 c2 = cap('C2', 480, -30, 'rfn', 'b', '20')
 lab(c2['c0'], 'rfn', left=True)
-c13 = cpara('C13', 420, 30, 'b', '2f')
-lab(c13['c1'], 'gnd')
-wire('b', (580, 0), c2['c1'], c13['c0'])
+wire('b', (580, 0), c2['c1'])
 
 c6 = cap('C6', 700, -130, 'rfp', 'gp2', '16.3')
 lab(c6['c0'], 'rfp')
 r4 = res('R4', 780, -130, 'gp2', 'pbias', rot=2)
-c17 = cpara('C17', 860, -70, 'gp2', '1f')
-lab(c17['c1'], 'gnd')
-wire('gp2', m4['G'], c6['c1'], r4['P'], c17['c0'])
+wire('gp2', m4['G'], c6['c1'], r4['P'])
 
 c4 = cap('C4', 700, 70, 'rfp', 'gn2', '16.3')
 lab(c4['c0'], 'rfp')
 r2 = res('R2', 780, 130, 'gn2', 'nbias')
-c15 = cpara('C15', 860, 130, 'gn2', '1f')
-lab(c15['c1'], 'gnd')
-wire('gn2', m2['G'], c4['c1'], r2['P'], c15['c0'])
+wire('gn2', m2['G'], c4['c1'], r2['P'])
 
 # gate rails
 wire('nbias', r1['M'], (-180, 220), (240, 220), (780, 220), r2['M'])
@@ -197,11 +179,6 @@ d1 = iso('D1', 300, 360, 'vlo', 'vhi', '8e-6', '12e-6', note='encloses M1, M2, M
 lab(d1['isosub'], 'vlo'); lab(d1['nwell'], 'vhi'); lab((300, 420), 'gnd')
 c7 = cap('C7', 300, -330, 'vhi', 'vlo', '18.3', note='0.5 pF, 6 mV ripple at 12 uA', note_at=(360, -340))
 lab(c7['c0'], 'vhi'); lab(c7['c1'], 'vlo')
-c10 = cpara('C10', 1000, -330, 'rfp', '2f')
-lab(c10['c0'], 'rfp'); lab(c10['c1'], 'gnd')
-c11 = cpara('C11', 1100, -330, 'rfn', '2f')
-lab(c11['c0'], 'rfn'); lab(c11['c1'], 'gnd')
-text('; wire estimate', 1000, -260)
 
 # ------------------------------------------------------------ NMOS gate rail
 text('; Unloaded replica stage. nbias sits one open-circuit stage voltage above vlo', -300, 440)
@@ -250,7 +227,7 @@ wire('pbias', m31['B'], m31['S'], (170, -540), (240, -540), (300, -540), (430, -
 wire('pbias', (430, -540), (640, -540))
 c33 = cap('C33', 300, -570, 'vhi', 'pbias', '6')
 lab(c33['c0'], 'vhi')
-d31 = iso('D31', 640, -480, 'pbias', 'vhi', '4e-6', '4e-6', note='own well for M31 and M32 at pbias', note_at=(700, -490))
+d31 = iso('D31', 640, -480, 'pbias', 'vhi', '6e-6', '6.5e-6', note='own well for M31 and M32 at pbias', note_at=(700, -490))
 lab(d31['nwell'], 'vhi'); lab((640, -420), 'gnd')
 wire('pbias', (240, -220), (240, -540))
 

@@ -132,7 +132,8 @@ def tie_distance(layout, cell):
 # ---------------------------------------------------------------- wide lines
 def wide_line_space(layout, cell, layer, wider_um, run_um, search_um):
     """Smallest space in um beside a line wider than wider_um over a run
-    above run_um, or None where nothing lies within search_um."""
+    above run_um. None where no line is that wide, infinity where nothing
+    lies within search_um of one."""
     dbu = layout.dbu
     metal = region(layout, cell, METAL[layer])
     half = round(wider_um/2/dbu)
@@ -144,7 +145,7 @@ def wide_line_space(layout, cell, layer, wider_um, run_um, search_um):
         round(run_um/dbu) + 1, None)
     distances = [pair.distance() for pair in pairs.each()]
     if not distances:
-        return None
+        return math.inf
     return min(distances)*dbu
 
 
@@ -177,9 +178,14 @@ def main(argv):
 
     failed = False
     for name, value, limit, passes in figures:
-        text = "none" if value is None else f"{value:.3f}"
+        if value is None:
+            text = "no such line"
+        elif math.isinf(value):
+            text = "clear"
+        else:
+            text = f"{value:.3f}"
         verdict = "ok" if passes else "FAIL"
-        print(f"{name:<24} = {text:<8} ; limit {limit:g} um, {verdict}")
+        print(f"{name:<24} = {text:<12} ; limit {limit:g} um, {verdict}")
         failed |= not passes
     return 1 if failed else 0
 

@@ -112,6 +112,13 @@ def test_narrow_lines_and_short_runs_are_not_wide_line_spaces(tmp_path):
     shapes = [(M1, 0, 0, 0.3, 5), (M1, 0.48, 0, 0.78, 5),
               (M1, 10, 0, 11, 5), (M1, 11.2, 0, 11.4, 0.8)]
     value, passes = figures(draw(tmp_path / "a.gds", shapes))["m1_e_space_um"]
+    assert value == math.inf
+    assert passes
+
+
+def test_no_wide_line(tmp_path):
+    shapes = [(M1, 0, 0, 0.3, 5), (M1, 0.48, 0, 0.78, 5)]
+    value, passes = figures(draw(tmp_path / "a.gds", shapes))["m1_e_space_um"]
     assert value is None
     assert passes
 
