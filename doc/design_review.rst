@@ -134,3 +134,132 @@ The findings and their coverage are listed in the following table.
      - major
      - The model error is the absolute relative error.
      - The model bench, not built yet.
+
+2. Review of the first circuit
+==============================
+
+The first complete circuit was read as netlists and run outside CI with
+``signoff sim`` on the schematic. The findings RR1 to RR7 and their
+coverage are listed in the following table. Figures come from the rect
+bench on the schematic, 1200 RF cycles, output held at 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RR1
+     - At ss_cold and -14 dBm the core gave 0.16 uA, unsettled, because
+       the gate bias came from the RF swing alone and fell with the drive.
+     - blocking
+     - The PMOS gate replica takes its source from the stage's low rail,
+       so every PMOS gate carries one stage voltage of static forward bias
+       on top of the RF-derived part. The schematic now gives 1.10 uA at
+       ss_cold and -14 dBm, above the binding 1.0 uA but short of the
+       1.3 uA aim after three recorded attempts (see the design
+       failures).
+     - Rows rect_m14 and rect_settled at every corner.
+   * - RR2
+     - 12.21 uA at ss_cold and -10 dBm left 1.8% of margin before the
+       core was drawn.
+     - major
+     - The same fix gives 17.7 uA at ss_cold on the schematic.
+     - Row rect_m10 on the extracted core at every corner.
+   * - RR3
+     - Fed through 10 kohm, the closing pulled the storage through its
+       falling threshold at ff_hot and the switch closed twice.
+     - major
+     - The switch gate is driven by its own slow inverter with a 294 fF
+       Miller capacitor, and the comparator's output device is 10 um
+       long. ramp_fed closes once at every corner.
+     - Row ramp_fed_closings at every corner.
+   * - RR4
+     - A 5 ps step cap sets the run time of rect and chain.
+     - major
+     - Step study of rect at tt and -10 dBm: 2.5 ps gave 17.397 uA, 5 ps
+       17.387 uA (-0.06%), 10 ps 17.208 uA (-1.1%) and 20 ps 16.84 uA
+       (-3.2%). Only 5 ps stays within 0.5% of the finest, so rect and
+       chain keep it.
+     - README, section on run time.
+   * - RR5
+     - ref_dc was declared but no row used it, so CI never ran it.
+     - major
+     - Row vref_corner holds the reference within 5% of its typical
+       461.8 mV with the rail at 1.1 V.
+     - Row vref_corner at every corner; the crossing run.
+   * - RR6
+     - The rect bench could not split the loss between match and
+       rectifier.
+     - minor
+     - rect prints prect_uw, eff_match_pct and eff_rect_pct.
+     - Bench rect at every corner.
+   * - RR7
+     - The stack preset was written in both rect and chain.
+     - minor
+     - One preset file, benches/rect_preset.inc, read by both benches with
+       the core at the same hierarchy name. The stage count stands in it
+       once.
+     - Benches rect and chain. The chain at tt gave the same closing time
+       with the shared file as with the old text.
+
+3. Review of the changed rectifier stage
+========================================
+
+The PMOS gate replica of the stage was moved from the stage's high rail to
+its low rail to close RR1. The changed stage was given to a reader who had
+taken no part in it, after its first runs on the schematic, and was worked
+through at the worst corners with the RF off and the storage at 0.8 and
+1.3 V. The findings F1 to F4 are listed in the following table. The runs
+named are ngspice runs of the schematic at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - rect_settled misses at ff_hot, -10 dBm (-1.15%) and at ss_cold,
+       -14 dBm (+2.48%), and the ss_cold figure at -14 dBm moves with the
+       preset (1.14 uA against 1.10 uA).
+     - blocking
+     - Not fixed. A longer run costs CI time that the chain needs. The row
+       stands in the pending list with its figures.
+     - Row rect_settled at every corner.
+   * - F2
+     - When the RF stops, the gate rails keep their RF-on offsets on about
+       0.85 pF behind 300 kohm for about 100 us, so both devices of every
+       stage conduct. From a held 1.3 V output the current is 29.9 uA after
+       1 ns, 6.8 uA after 1 us and 49.5 nA after 100 us. A floating 20 pF
+       storage falls from 1.3 V to 0.945 V within 10 us, against 1.143 V
+       with the old stage.
+     - major
+     - Not fixed. A bleed of about 1.2 Mohm from each gate rail to its
+       stage rail would clear the offset within 1 us, but it loads the
+       replica by about 0.3 uA, which must first be run at ss_cold and
+       -14 dBm. The drain after a loss of RF is listed as pending.
+     - A hand deck that stops the RF after 300 cycles; no row yet.
+   * - F3
+     - At ff_hot, -10 dBm into 1.3 V the output still rose from 9.22 uA at
+       1200 RF cycles to 11.07 uA at 2400, while io_diff_pct and settle_pct
+       both read within 1%. The slow state draws no DC current from the
+       ends of the stack, so the two figures cannot prove a steady state.
+     - major
+     - Not fixed. The eff_1v3 figure at ff_hot reads low, not high. The
+       settling check is listed as pending.
+     - Bench rect lengthened to 2400 cycles, by hand.
+   * - F4
+     - Figures quoted from runs with an older preset were mixed with runs
+       of the committed bench.
+     - minor
+     - Every figure in the README and this document now names the run
+       that made it.
+     - README, section 1.
+

@@ -122,10 +122,7 @@ bench, it says so.
        hysteresis, so the switch closes twice. Starving the driver from
        ibias and a Miller capacitor on the switch were tried, but the
        pg inverter's crossbar on the slower edge kept the sag.
-     - Not fixed. The row stands in the pending list. A variant of
-       ramp_fed with 20 pF of storage on the rail, as in the application,
-       closes once at ff_hot. Inrush limiting with current-limited
-       inverters is the next step.
+     - Superseded by the slow gate driver in the entries below.
    * - rect
      - After 400 RF cycles the bench read 17.97 uA at tt and -10 dBm, with
        the current from ground 2% below it. A run of 1200 cycles gave
@@ -138,4 +135,110 @@ bench, it says so.
        1.0 V against the 1.0 uA row. The compensating gate bias comes
        from the RF swing, so at a small drive it falls together with the
        drive.
-     - Not fixed. The row stands in the pending list.
+     - Superseded by the PMOS replica on the low rail in the entries
+       below.
+   * - load_switch
+     - Weak trip and pg inverters with a 150 fF Miller capacitor on the
+       switch gate, driven from pgb, closed three times in ramp_fed at
+       ff_hot (ngspice by hand, 10 kohm feed). The comparator's output
+       stage drew about 6 uA while its input moved slowly and sagged the
+       rail by about 60 mV before the switch turned on.
+     - Comparator output device lengthened from 0.3 um to 10 um, so its
+       crossbar current falls to about 1 uA.
+   * - load_switch
+     - A separate gate driver with the original comparator output closed
+       once, but trip bounced once before it settled.
+     - Same fix as above.
+   * - load_switch
+     - With 150 fF of Miller capacitance the closing drew 6.7 uA from the
+       rail and sagged it by 67 mV.
+     - Miller capacitor raised to 294 fF (14 um square). The sag is
+       50 mV at tt and 54 mV at ff_hot (ngspice by hand), and ramp_fed
+       closes once at every corner.
+   * - monitor
+     - After the divider was retrimmed, mismatch sample 3 of ramp_slow at
+       ff_hot stopped with a time step too small at the opening edge, in
+       a well diode of vref. The same deck passed with reltol 1e-5 or with
+       a 50 ns step cap.
+     - ramp_slow caps its step at 50 ns.
+   * - rect_core
+     - Both replica peak detectors referenced one stage over (NMOS replica
+       on vhi, PMOS replica on vlo) drew 690 nA from a held 1.3 V output
+       with the RF off at ff_hot (rect_leak), against the 50 nA row. At
+       ss_cold and -14 dBm the current stayed at 0.14 uA, because the
+       NMOS bias rail did not move from its preset within the run.
+     - Rejected. Only the PMOS replica moved, in the entry below.
+   * - rect_core
+     - With only the PMOS replica referenced to the stage's low rail, the
+       core gives 1.10 uA at ss_cold and -14 dBm into 1.0 V, settled to
+       within 2.5% (3200 RF cycles by hand settle near 1.12 uA), against
+       the aim of 1.3 uA. At -10 dBm it gives 20.9 uA at tt, 17.7 uA at
+       ss_cold and 16.6 uA at ff_hot, and the RF-off leakage at ff_hot is
+       42.7 nA.
+     - Kept. The binding row of 1.0 uA is met on the schematic.
+   * - rect_core
+     - PMOS of 0.25 um instead of 0.13 um raised ss_cold at -14 dBm to
+       1.53 uA but dropped ff_hot at -10 dBm to 10.3 uA. PMOS of 30 um
+       gave 0.86 uA at ss_cold, -14 dBm and 8.6 uA at ff_hot, -10 dBm, and
+       15 um gave 0.86 uA at ss_cold, -14 dBm.
+     - 20 um at 0.13 um kept. The channel length trades the weak corner
+       at -14 dBm directly against the strong corner at -10 dBm.
+   * - rect_leak
+     - At ss_cold the operating point of the held 1.3 V output did not
+       converge with the new bias, so the row had no figure.
+     - The bench steps the sources in 1000 steps (srcsteps).
+   * - rect_core layout
+     - A 3.1 um N-well around the PMOS let the DRC deck derive its own
+       nBuLay, which notched that of the n-tap (NBL.a).
+     - Well narrowed to 2.96 um.
+   * - rect_core layout
+     - Every Activ inside an isolbox needs 1.24 um of nBuLay around it
+       (nmosi.b, nmosi.c).
+     - Devices and ties moved inward.
+   * - rect_core layout
+     - The rhigh bodies were separate nodes in Magic's extraction, held
+       by capacitors alone, so the operating point of the extracted core
+       was singular and its current near zero. Magic gives each resistor's
+       poly body a node of its own, while the kit model already carries
+       the body to substrate capacitance.
+     - The merge joins each body to vss and drops the repeated
+       capacitance, and stops on any other node without a device.
+   * - rect_core layout
+     - The first drawing ran one Metal2 channel track per net across each
+       330 um wide tile. The extraction put 435 fF on rfp, 465 fF on rfn,
+       35 to 52 fF on every replica and bias node, and 112 fF on every
+       stack node. The tank can absorb about 0.39 pF of rectifier
+       capacitance, so the differential drive fell from 308 mV to 127 mV
+       and the core gave -0.39 uA at tt and -10 dBm (extracted).
+     - Redrawn as a 38.5 um tile with short local Metal2 rows, the feeds
+       on TopMetal2 over their own capacitor columns and the rhigh folded
+       beside their rows. The feeds fell to about 170 fF, the gate and
+       branch nodes to 14 to 17 fF, and the core gave 4.63 uA at tt,
+       3.16 uA at ss_cold and -2.32 uA at ff_hot (extracted, match of
+       C_a 1.0 pF and C_n 0.7 pF). With every inner wiring capacitance
+       halved, a hand run still gave only 10.4 uA at tt, because the
+       bottom plate of each MIM alone puts 4 to 6 fF on its node.
+   * - match
+     - The match was solved for the schematic's estimated wire loads of 2
+       and 5 fF. On the drawn core, whose feeds carry about 170 fF, only
+       12% of the available power reached the core at tt.
+     - C_a and C_n swept on the extracted core at tt with 600 RF cycles
+       (C_a 1.0 to 4.0 pF, C_n 0.7 to 0.02 pF). The current rose as C_n
+       fell, and C_a 3.0 pF with C_n 0.05 pF gave 14.9 uA at tt, 12.7 uA
+       at ss_cold and 8.1 uA at ff_hot, still rising there. ff_hot stays
+       short of the 12 uA row and is listed.
+   * - rect_core layout
+     - The folded rhigh read 102.5 um in Magic against 101 um in the
+       schematic, because Magic counts 1.18 um for each bend.
+     - Legs sized so that Magic reads 101 um. By the kit model's formula
+       they are 99.0 and 99.5 um, 1.5 to 2% less resistance.
+   * - rect_core layout
+     - The rail jumper ran through a via on the vlo row, so the first
+       extraction of the new tile merged every stage rail into one net.
+     - The vlo row placed below the vhi row.
+   * - rect_core layout
+     - DRC found a Metal3 notch between short stub pads (M3.b), a
+       TopMetal1 space at a top-plate connection (TM1.b), TopVia2 off the
+       5 nm grid, and two rhigh 0.38 um apart against 0.42 um (Sal.b).
+     - Each drawn apart or snapped to the grid.
+
