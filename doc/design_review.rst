@@ -167,7 +167,10 @@ bench on the schematic, 1200 RF cycles, output held at 1.0 V.
      - 12.21 uA at ss_cold and -10 dBm left 1.8% of margin before the
        core was drawn.
      - major
-     - The same fix gives 17.7 uA at ss_cold on the schematic.
+     - The same fix gives 17.7 uA at ss_cold on the schematic. On the
+       extracted core, with the match retuned for it, the figure is
+       12.58 uA at ss_cold and 9.27 uA at ff_hot, which misses and is
+       listed as pending.
      - Row rect_m10 on the extracted core at every corner.
    * - RR3
      - Fed through 10 kohm, the closing pulled the storage through its

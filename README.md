@@ -26,67 +26,93 @@ is a bench model of an on-chip spiral.
 
 ## 1. Results
 
-Every figure below comes from the schematic, with the kit's junction areas
-and estimated wire loads, simulated by `signoff sim signoff/aleth.toml
-BENCH --corner CORNER` on 2026-12-25. No block is drawn yet, so there is
-no figure from an extracted layout, and the harvester model is not built
-yet. The corners are tt (1.2 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot
-(1.3 V, 70 C). Figures that miss a limit are listed in signoff/pending.
+The rectifier core is drawn (doc/rect_core_layout.png) and every figure of
+the rectifier below comes from its extracted netlist: Magic's capacitance
+extraction of the layout, merged with the isolboxes by `make layout`. The
+monitor, the match and the reference are schematics with the kit's junction
+areas and estimated wire loads. Every figure was simulated by `signoff run
+signoff/aleth.toml` on a fresh clone on 2026-12-25. The corners are tt
+(1.2 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.3 V, 70 C). Figures that
+miss a limit are listed in signoff/pending. The harvester model is not
+built yet.
 
 The specification's rows are given first, with the figure of each corner.
 
-| Row                          | Condition                         | Limit          | tt               | ss_cold          | ff_hot           | Bench      |
-| ---------------------------- | --------------------------------- | -------------- | ---------------- | ---------------- | ---------------- | ---------- |
-| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 17.39 uA         | 12.21 uA         | 18.50 uA         | rect       |
-| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 1.60 uA          | 0.14 uA          | 4.41 uA          | rect       |
-| eff_m10 (stretch)            | -10 dBm into 1.0 V, tt            | >= 30 %        | 17.4 %           |                  |                  | rect       |
-| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.16 uA          | 0.003 uA         | 1.07 uA          | rect       |
-| monitor_iq                   | 1.2 V, 27 C                       | <= 100 nA      | 48.1 nA          |                  |                  | monitor_iq |
-| vrise                        | 1 ms ramp                         | 0.98 to 1.22 V | 1.116 V          | 1.112 V          | 1.120 V          | ramp_slow  |
-| vrise_mc                     | 30 mismatch samples               | 0.98 to 1.22 V | 1.095 to 1.153 V | 1.093 to 1.150 V | 1.096 to 1.152 V | ramp_slow  |
-| vhyst                        | 1 ms ramp                         | 80 to 200 mV   | 169 mV           | 173 mV           | 160 mV           | ramp_slow  |
-| vhyst_mc                     | 30 mismatch samples               | 80 to 200 mV   | 167 to 174 mV    | 170 to 183 mV    | 158 to 164 mV    | ramp_slow  |
-| ramp_slow closings, openings | 1 ms up, 1 ms down                | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | ramp_slow  |
-| ramp_fast closings, openings | 10 us up, 1 ms down               | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | ramp_fast  |
-| ramp_fast_vclose             | storage at the closing            | >= 0.98 V      | 1.272 V          | 1.271 V          | 1.280 V          | ramp_fast  |
-| ref_start                    | after a 10 us and a 1 ms ramp     | >= 1 nA        | 5.01 nA          | 3.00 nA          | 10.68 nA         | ref_start  |
-| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 0.845 us         | 0.924 us         | 0.659 us         | chain      |
-| chain_pg                     | as above                          | <= 2 us        | 0.829 us         | 0.923 us         | 0.655 us         | chain      |
-| chain_closings               | as above                          | 1              | 1                | 1                | 1                | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | not built        |                  |                  |            |
+| Row                          | Condition                         | Limit          | tt               | ss_cold          | ff_hot           | View      | Bench      |
+| ---------------------------- | --------------------------------- | -------------- | ---------------- | ---------------- | ---------------- | --------- | ---------- |
+| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 14.91 uA         | 12.58 uA         | 9.27 uA          | extracted | rect       |
+| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 2.24 uA          | 0.49 uA          | 2.53 uA          | extracted | rect       |
+| eff_m10 (stretch)            | -10 dBm into 1.0 V, tt            | >= 30 %        | 14.9 %           |                  |                  | extracted | rect       |
+| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.37 uA          | 0.03 uA          | 0.57 uA          | extracted | rect       |
+| monitor_iq                   | 1.2 V, 27 C                       | <= 100 nA      | 49.7 nA          |                  |                  | schematic | monitor_iq |
+| vrise                        | 1 ms ramp                         | 0.98 to 1.22 V | 1.100 V          | 1.096 V          | 1.101 V          | schematic | ramp_slow  |
+| vrise_mc                     | 30 mismatch samples               | 0.98 to 1.22 V | 1.080 to 1.136 V | 1.079 to 1.133 V | 1.080 to 1.137 V | schematic | ramp_slow  |
+| vhyst                        | 1 ms ramp                         | 80 to 200 mV   | 178 mV           | 182 mV           | 167 mV           | schematic | ramp_slow  |
+| vhyst_mc                     | 30 mismatch samples               | 80 to 200 mV   | 176 to 183 mV    | 179 to 192 mV    | 164 to 173 mV    | schematic | ramp_slow  |
+| ramp_slow closings, openings | 1 ms up, 1 ms down                | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | schematic | ramp_slow  |
+| ramp_fast closings, openings | 10 us up, 1 ms down               | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | schematic | ramp_fast  |
+| ramp_fast_vclose             | storage at the closing            | >= 0.98 V      | 1.299 V          | 1.299 V          | 1.299 V          | schematic | ramp_fast  |
+| ref_start                    | after a 10 us and a 1 ms ramp     | >= 1 nA        | 5.01 nA          | 3.00 nA          | 10.68 nA         | schematic | ref_start  |
+| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.402 us         | 1.453 us         | 1.537 us         | extracted | chain      |
+| chain_pg                     | as above                          | <= 2 us        | 1.121 us         | 1.132 us         | 1.264 us         | extracted | chain      |
+| chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
+| model_iout                   | model against transistors         | <= 10 %        | not built        |                  |                  |           |            |
+
+In the chain the rectifier is the extracted core and the monitor is the
+schematic. The drawn core also passes its own configuration,
+signoff/rect_core.toml, on DRC (zero errors) and on the extracted netlist's
+comparison with the schematic, and its row core_m10 gives the same figures
+as rect_m10. LVS is left open there because signoff cannot read an isolbox
+in the schematic (see signoff/pending).
 
 The project's own rows cover the rectifier away from 1.0 V and with the RF
-off, the settling of the rect bench, and the hysteresis switch.
+off, the settling of the rect bench, the reference and the hysteresis
+switch.
 
-| Row                   | Condition                             | Limit          | tt      | ss_cold | ff_hot  | Bench        |
-| --------------------- | ------------------------------------- | -------------- | ------- | ------- | ------- | ------------ |
-| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 15.3 %  | 10.9 %  | 16.4 %  | rect         |
-| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 19.3 %  | 13.2 %  | 20.1 %  | rect         |
-| rect_leak             | held 1.3 V output, RF off             | <= 50 nA       | 0.56 nA | 0.35 nA | 27.2 nA | rect_leak    |
-| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.54 % | 0.21 %  | -0.69 % | rect         |
-| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | 2.80 %  | 58.1 %  | -1.07 % | rect         |
-| hyst_ron              | on-resistance against its segment     | <= 1 %         | 0.22 %  | 0.17 %  | 0.34 %  | hyst_switch  |
-| hyst_leak             | off-leakage against string current    | <= 1 %         | 0.016 % | 0.001 % | 0.42 %  | hyst_switch  |
-| ramp_fed_closings     | 1 ms ramp through 10 kohm             | 1              | 1       | 1       | 2       | ramp_fed     |
-| ramp_reclose_closings | rail raised again after opening       | 2              | 2       | 2       | 2       | ramp_reclose |
-| ramp_reclose_v        | storage at the second closing         | 0.98 to 1.22 V | 1.116 V | 1.112 V | 1.119 V | ramp_reclose |
-| chain_rf_off          | preset held, RF off                   | 0 closings     | 0       | 0       | 0       | chain        |
+| Row                   | Condition                             | Limit          | tt       | ss_cold  | ff_hot   | View      | Bench        |
+| --------------------- | ------------------------------------- | -------------- | -------- | -------- | -------- | --------- | ------------ |
+| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 13.6 %   | 10.6 %   | 11.0 %   | extracted | rect         |
+| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 13.8 %   | 14.2 %   | 1.9 %    | extracted | rect         |
+| rect_leak             | held 1.3 V output, RF off             | <= 50 nA       | 1.66 nA  | 0.22 nA  | 42.7 nA  | extracted | rect_leak    |
+| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.41 %  | -0.24 %  | 0.00 %   | extracted | rect         |
+| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | -2.40 %  | -1.63 %  | -2.95 %  | extracted | rect         |
+| vref_corner           | reference with the rail at 1.1 V      | 438.7 to 484.9 mV | 461.8 mV | 459.2 mV | 457.5 mV | schematic | ref_dc    |
+| hyst_ron              | on-resistance against its segment     | <= 1 %         | 0.22 %   | 0.17 %   | 0.34 %   | schematic | hyst_switch  |
+| hyst_leak             | off-leakage against string current    | <= 1 %         | 0.016 %  | 0.001 %  | 0.42 %   | schematic | hyst_switch  |
+| ramp_fed_closings     | 1 ms ramp through 10 kohm             | 1              | 1        | 1        | 1        | schematic | ramp_fed     |
+| ramp_reclose_closings | rail raised again after opening       | 2              | 2        | 2        | 2        | schematic | ramp_reclose |
+| ramp_reclose_v        | storage at the second closing         | 0.98 to 1.22 V | 1.101 V  | 1.097 V  | 1.101 V  | schematic | ramp_reclose |
+| chain_rf_off          | preset held, RF off                   | 0 closings     | 0        | 0        | 0        | extracted | chain        |
+
+The rect bench also splits the efficiency. At tt and -10 dBm 36.0% of the
+available power reaches the core (eff_match_pct) and the core turns 41.4%
+of that into output power (eff_rect_pct). At ff_hot the share reaching the
+core is 36.8% and the core keeps only 25.2%, because the PMOS gates, which
+carry one stage voltage of static forward bias, conduct backwards at 70 C.
+At -14 dBm the match, tuned at -10 dBm, passes only 4.3% of the power at
+ss_cold, which is why rect_m14 misses there. On the schematic the same core
+gave 1.10 uA at ss_cold and -14 dBm.
+
+The rows at 1.3 V and ff_hot are not settled after 1200 RF cycles. A longer
+run of the schematic rose from 9.2 uA at 1200 cycles to 11.1 uA at 2400,
+while the settling figures already read within 1%, so eff_1v3 at ff_hot
+reads low. This, and the drain of the storage in the first 100 us after
+the RF stops, are findings of the review of the changed stage
+(doc/design_review.rst, section 3) and are listed as pending.
 
 On the 10 us ramp the start-up flag of the reference holds the switch open
-until about 70 to 90 us after the rail has reached 1.3 V, which is why
-ramp_fast closes near the top of the rail. The chain presets the storage
-30 mV below the threshold that it measures on its own 1 ms ramp (1.119 V at
-tt, 1.114 V at ss_cold, 1.121 V at ff_hot). Within its 2 us the storage
-peaks at 1.48 V at tt, 1.44 V at ss_cold and 1.69 V at ff_hot, above the
-1.5 V limit of the sg13_lv devices, because no shunt clamp is built yet.
-
-At ss_cold the operating point of rect_leak converged only through
-ngspice's transient fallback, which signoff notes, so the 0.35 nA there may
-come from an unsettled node. Node sets on the stage, bias and latch nodes
-did not help.
+until the rail has reached 1.3 V, which is why ramp_fast closes near the
+top of the rail. The chain presets the storage 30 mV below the threshold
+that it measures on its own 1 ms ramp (1.100 V at tt, 1.096 V at ss_cold,
+1.101 V at ff_hot). Within the chain's 2 us the storage peaks at 1.28 V
+at tt, 1.30 V at ss_cold and 1.20 V at ff_hot. The open-circuit output of
+nine stages is higher, and no shunt clamp is built yet. The monitor draws 109 nA at
+ff_hot and 1.2 V (`signoff sim` with the corner set by hand), a corner that
+the quiescent-current row does not name.
 
 The stage count was chosen from runs of the rect bench at tt and -10 dBm
-with 400 RF cycles and the matching network solved for nine stages.
+with 400 RF cycles and the matching network solved for nine stages, on the
+schematic of the first stage.
 
 | Stages | Output current | Efficiency |
 | -----: | -------------: | ---------: |
@@ -99,6 +125,36 @@ Eight and nine stages deliver the same current at tt. Runs of 1200 cycles
 at -10 dBm gave 17.48 uA at tt and 12.06 uA at ss_cold for eight stages,
 against 17.39 uA and 12.21 uA for nine, so nine were kept for the margin at
 ss_cold.
+
+### 1.1 Crossing run
+
+`make crossings` runs the configuration signoff-crossings/crossings.toml,
+which CI does not run, at sf and fs (27 C), ss at 70 C (ss_hot) and ff at
+0 C (ff_cold). The kit's resistor and capacitor libraries have only
+typical, best and worst cases, so sf and fs take the typical ones. Every
+row passed in the run of 2026-12-25 (`signoff run
+signoff-crossings/crossings.toml -j 2`). The rectifier figures come from
+the extracted core, the others from the schematic.
+
+| Row             | Condition                       | Limit          | sf       | fs       | ss_hot           | ff_cold          |
+| --------------- | ------------------------------- | -------------- | -------- | -------- | ---------------- | ---------------- |
+| cross_vref      | reference, rail at 1.1 V        | 438.7 to 484.9 mV | 479.5 mV | 444.1 mV | 483.4 mV      | 441.5 mV         |
+| cross_vref_rail | same, rail at 0.8 and 1.3 V (stretch) | 438.7 to 484.9 mV | 461.2, 489.6 mV | 425.7, 455.1 mV | 463.0, 494.5 mV | 423.3, 452.9 mV |
+| cross_iref      | reference current, 0.8 and 1.3 V | >= 1 nA       | 4.07, 5.15 nA | 4.44, 5.48 nA | 4.76, 5.65 nA | 4.38, 5.80 nA |
+| cross_vrise     | 1 ms ramp                       | 0.98 to 1.22 V | 1.147 V  | 1.053 V  | 1.155 V          | 1.046 V          |
+| cross_vhyst     | 1 ms ramp                       | 80 to 200 mV   | 184 mV   | 171 mV   | 183 mV           | 172 mV           |
+| cross_vrise_mc  | 30 mismatch samples             | 0.98 to 1.22 V |          |          | 1.130 to 1.189 V | 1.029 to 1.086 V |
+| cross_vhyst_mc  | 30 mismatch samples             | 80 to 200 mV   |          |          | 181 to 187 mV    | 169 to 176 mV    |
+| cross_hyst_ron  | switch on-resistance            | <= 1 %         | 0.22 %   | 0.23 %   | 0.24 %           | 0.25 %           |
+| cross_hyst_leak | switch off-leakage              | <= 1 %         | 0.036 %  | 0.008 %  | 0.049 %          | 0.014 %          |
+| cross_rect_m10  | -10 dBm into 1.0 V              | >= 12 uA       | 13.50 uA | 14.32 uA | 13.24 uA         | 14.73 uA         |
+| cross_rect_leak | held 1.3 V, RF off              | <= 50 nA       | 0.73 nA  | 3.14 nA  | 2.49 nA          | 2.02 nA          |
+
+The reference leaves its 5% window at the ends of the rail range in four
+of eight cases, through its supply slope of 57 mV/V at tt, which the
+follower cascodes that are still pending would remove. Before the divider
+was retrimmed to centre the rising threshold at 1.10 V, one of 30 samples
+at ss_hot rose to 1.2203 V.
 
 ## 2. Ports
 
@@ -118,42 +174,70 @@ Two commands do the whole set-up on a fresh machine and run the design:
 
 | Command      | Action                                                                                            |
 | ------------ | ------------------------------------------------------------------------------------------------- |
-| `make chain` | netlists the cells and runs the whole-circuit bench at tt                                         |
-| `make check` | runs the tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make chain` | netlists the cells, draws and extracts the core, and runs the whole-circuit bench at tt          |
+| `make check` | runs the tests, the rule measurement and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-`make device-char` runs the one-device characterisation that sized the
-rectifier stage. Its results are written to build/device_char. `make venv`
-installs the Python packages of requirements.txt into build/venv, which
-`make check` also does on its own.
+The other targets are listed in the following table.
+
+| Command            | Action                                                                                  |
+| ------------------ | --------------------------------------------------------------------------------------- |
+| `make layout`      | draws the core into build/layout/rect_core.gds and writes its merged extracted netlist |
+| `make rules`       | prints the LU.b tie distance and the wide-line spaces of the drawn core                |
+| `make crossings`   | runs the crossing corners, outside CI                                                   |
+| `make device-char` | runs the one-device characterisation that sized the stage, into build/device_char      |
+| `make venv`        | installs the Python packages of requirements.txt into build/venv                       |
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP
-OSDI models, and xschem, with the kit at `$PDK_ROOT/ihp-sg13g2`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item is listed in signoff/pending, which the check prints.
+OSDI models, xschem, Magic and KLayout's Python module, with the kit at
+`$PDK_ROOT/ihp-sg13g2`. The layout scripts run with `$PYTHON_EXE`, or with
+the Python of build/venv where that is not set. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item is listed in signoff/pending, which the check prints.
+
+### 3.1 Drawn core
+
+layout/rect_core.py draws one stage from the kit's PCells and places nine
+identical 38.5 um tiles, with the two halves of each stage mirrored. rfp
+and rfn run on TopMetal2 over their own capacitor columns, so every stage
+sees the same feed. Each stage has its isolboxes and its substrate ties.
+No end dummies are drawn, so the first and last tiles see other
+surroundings than the inner ones. Magic cannot extract an isolbox, so
+layout/merge_extracted.py adds the
+isolboxes, read from the drawing, to Magic's capacitance extraction.
+layout/rule_measure.py measures LU.b and the wide-line spacing on the GDS.
+On the drawn core the largest distance from N+ in the p-well to a p-well
+tie is 7.2 um against 20 um, and the only wide lines with a neighbour
+within ten times their rule are on Metal2, 1.70 um apart against 0.24 um.
 
 ## 4. Run time
 
-The following times were measured on one core per ngspice run, with other
-runs sharing the machine.
+The rect bench's step was studied at tt and -10 dBm on the schematic of
+the first stage, with one run folder for each step.
 
-| Run                                   | Wall time | Per RF cycle |
-| ------------------------------------- | --------: | -----------: |
-| chain at tt, whole bench              | 1317 s    | 0.33 s       |
-| rect at ss_cold, -16 dBm, 1200 cycles | 262 s     | 0.22 s       |
+| Largest step | Output current | Against 2.5 ps | Wall time |
+| -----------: | -------------: | -------------: | --------: |
+| 2.5 ps       | 17.397 uA      |                | 404 s     |
+| 5 ps         | 17.387 uA      | -0.06 %        | 203 s     |
+| 10 ps        | 17.208 uA      | -1.09 %        | 114 s     |
+| 20 ps        | 16.840 uA      | -3.20 %        | 118 s     |
 
-A whole `bash .ci/run` on a fresh clone took 24 minutes on 8 cores, with the
-three chain runs in parallel as its longest part. The chain's time is
-almost all in its 4000 RF cycles, so the figure per cycle is the whole
-bench's time divided by 4000. Its 1 ms ramp with the RF off takes about
-12 s.
+Only 5 ps stays within 0.5% of the finest step, so rect and chain keep it.
+A whole `bash .ci/run` on a fresh clone with an empty HOME took 41 minutes
+on 8 cores on 2026-12-25, with both configurations, 212 CPU minutes in all.
+That is over the 30 minutes aimed at. Its longest parts are the three chain
+runs and the fifteen rect runs on the extracted core, each of 1200 to 4000
+RF cycles at the 5 ps step. The chain's RF-on run takes about 17 minutes a
+corner, and a rect run about 4 minutes.
 
 ## 5. Layout of the repository
 
-| Folder   | Contents                                                  |
-| -------- | --------------------------------------------------------- |
-| cells/   | xschem leaf cells and the SPICE levels above them         |
-| models/  | the spiral's pi model                                     |
-| benches/ | ngspice benches, one per figure group                     |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/   | tests of the cell netlists, with their planted cases      |
-| doc/     | design review findings and design failures                |
+| Folder             | Contents                                                         |
+| ------------------ | ---------------------------------------------------------------- |
+| cells/             | xschem leaf cells, the scripts that typed two of them, and the SPICE levels above them |
+| models/            | the spiral's pi model                                            |
+| benches/           | ngspice benches, one per figure group, and the shared stack preset |
+| layout/            | the core's drawing, extraction merge and rule measurement        |
+| signoff/           | the locked limits, both configurations and the pending list      |
+| signoff-crossings/ | the crossing corners, outside CI                                 |
+| tests/             | tests of the netlists, the layout and the rule measurement, with their cases and planted faults |
+| doc/               | design review findings, design failures and the layout picture   |
