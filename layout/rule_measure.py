@@ -179,7 +179,7 @@ def main(argv):
     failed = False
     for name, value, limit, passes in figures:
         if value is None:
-            text = "no such line"
+            text = "absent"
         elif math.isinf(value):
             text = "clear"
         else:

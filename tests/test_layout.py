@@ -32,9 +32,8 @@ def devices(path, model):
 
 def microns(text):
     text = text.lower()
-    for suffix, scale in (("e-6", 1.0), ("u", 1.0)):
-        if text.endswith(suffix):
-            return round(float(text[:-len(suffix)])*scale, 3)
+    if text.endswith("u"):
+        return round(float(text[:-1]), 3)
     return round(float(text)*1e6, 3)
 
 
