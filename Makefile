@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists layout rules chain crossings device-char check test signoff pending clean
+.PHONY: all venv netlists layout rules chain crossings device-char inductor check test signoff pending clean
 
 all: netlists layout
 
@@ -91,6 +91,15 @@ device-char:
 	    [ $$count -eq $(DEVICE_FIGURES) ] || { echo "device-char: $$count of $(DEVICE_FIGURES) figures at $$process"; exit 1; }; \
 	    echo "device-char: $$count figures in $$dir/figures.txt"; \
 	done
+
+# ---------------------------------------------------------------- python tools
+# Spiral S-parameters and their pi-model extraction
+
+inductor: venv
+	@mkdir -p build/inductor
+	cd build/inductor && ngspice -b $(CURDIR)/benches/spiral_sp.sp > spiral_sp.log 2>&1
+	@test -s build/inductor/spiral.s2p
+	$(VENV)/bin/python -m aleth.inductor build/inductor/spiral.s2p
 
 # ---------------------------------------------------------------- checks
 
