@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists layout rules chain crossings device-char inductor check test signoff pending clean
+.PHONY: all venv netlists layout rules chain crossings device-char inductor monitor chain-empty model-grid power-sweep charge-up plots check test signoff pending clean
 
 all: netlists layout
 
@@ -100,6 +100,57 @@ inductor: venv
 	cd build/inductor && ngspice -b $(CURDIR)/benches/spiral_sp.sp > spiral_sp.log 2>&1
 	@test -s build/inductor/spiral.s2p
 	$(VENV)/bin/python -m aleth.inductor build/inductor/spiral.s2p
+
+# Monitor parameters at one corner, with the spread and chatter estimate.
+# The quiescent current is taken at 1.0 V, below the threshold, where the
+# storage charges. trip_sens alone takes about 30 minutes.
+MONITOR_CORNER  ?= tt
+MONITOR_DIR     := build/monitor/$(MONITOR_CORNER)
+MONITOR_BENCHES ?= ramp_slow monitor_iq comp_delay comp_noise trip_sens
+
+monitor: netlists venv
+	@mkdir -p $(MONITOR_DIR)
+	@for bench in $(MONITOR_BENCHES); do \
+	    options="--samples 0"; \
+	    [ $$bench = ramp_slow ] && options="--samples 30"; \
+	    [ $$bench = monitor_iq ] && options="--samples 0 --at vdd=1.0"; \
+	    signoff sim signoff/aleth.toml $$bench --corner $(MONITOR_CORNER) $$options \
+	        --out $(MONITOR_DIR)/$$bench -j 1 > $(MONITOR_DIR)/$$bench.txt || exit 1; \
+	done
+	$(VENV)/bin/python -m aleth.monitor params $(MONITOR_DIR) --corner $(MONITOR_CORNER)
+	$(VENV)/bin/python -m aleth.monitor spread $(MONITOR_DIR) --corner $(MONITOR_CORNER)
+	$(VENV)/bin/python -m aleth.monitor chatter $(MONITOR_DIR) --corner $(MONITOR_CORNER)
+
+# The whole circuit from an empty 20 pF rail at tt, many hours
+chain-empty: netlists layout
+	signoff sim signoff/aleth.toml chain_empty --corner tt
+
+# Rectifier tables of the model at every corner, about an hour a corner.
+# A corner whose grid fails is written to grid_failures.txt and the sweeps
+# write its figures as failed.
+MODEL_DIR     := build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-grid: netlists layout venv
+	@mkdir -p $(MODEL_DIR)
+	@rm -f $(MODEL_DIR)/grid_failures.txt
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/aleth.toml model_grid --corner $$corner \
+	        --out $(MODEL_DIR)/$$corner -j 1 > $(MODEL_DIR)/$$corner.txt 2>&1 \
+	    || echo "$$corner: model_grid failed, see $(MODEL_DIR)/$$corner.txt" >> $(MODEL_DIR)/grid_failures.txt; \
+	done
+	@cat $(MODEL_DIR)/grid_failures.txt 2>/dev/null || true
+
+power-sweep: venv
+	$(VENV)/bin/python -m aleth.model power-sweep $(MODEL_DIR)
+
+# The monitor parameters come from make monitor at each corner.
+charge-up: venv
+	$(VENV)/bin/python -m aleth.model charge-up $(MODEL_DIR) --monitor build/monitor/{corner}
+
+# Datasheet curves, from the model's sweeps and the last sign-off run
+plots: venv
+	$(VENV)/bin/python doc/plots.py --model $(MODEL_DIR) --out doc
 
 # ---------------------------------------------------------------- checks
 
