@@ -242,3 +242,61 @@ bench, it says so.
        5 nm grid, and two rhigh 0.38 um apart against 0.42 um (Sal.b).
      - Each drawn apart or snapped to the grid.
 
+   * - model
+     - A drive on rfp alone, with rfn held, carries half its amplitude
+       as common mode. At the same differential amplitude and preset the
+       extracted core gave 9.2 uA against 17.4 uA for a balanced drive
+       (tt, 1.0 V), so a table from one-sided drives could not predict the
+       matched core.
+     - Each block run drives rfp and rfn together with the common-mode
+       ratio that the match gives, found by a short probe run, and the
+       second admittance column comes from the mirrored drive.
+   * - model
+     - The gate rails of every stage sit behind about 300 Mohm of rhigh,
+       a time constant near 120 us, so no block run settles them. At tt
+       and 0.27 V of balanced drive the core gave 10.5, 17.4 and 23.2 uA
+       after 1200 RF cycles with the stack preset scaled to 0.60, 0.76 and
+       0.90 of the drive.
+     - The block runs preset the stack exactly as the rect bench does,
+       from the drive, so the model and the bench describe the same
+       state.
+   * - model
+     - A slip of C_a by 20% (40.0 um square) was planned as the circuit
+       fault that the model must catch, but the match is flat there. The
+       rect bench gave 14.61 uA at tt with it, 14.62 uA with the spiral's
+       ports swapped and 15.01 uA with C_n 20% small, against 14.91 uA,
+       all inside the 10% bound of the model row (extracted core, hand
+       runs of the rect bench).
+     - The planted fault types one side of C_a a decade short, which gave
+       4.14 uA. A copy of C_a placed as C_n gave 0.52 uA.
+   * - chain_empty
+     - The whole circuit from an empty 20 pF rail at tt and -10 dBm ran at
+       about 156 RF cycles a minute and reached only 0.62 V after 10 us
+       (20,000 cycles), far slower than the settled core charges it. From
+       empty, the gate rails start without their static forward bias and
+       charge through their 120 us time constant.
+     - Not fixed. The run was stopped at 10 us. The model's charge-up
+       assumes settled gate rails and is a lower bound on the time from
+       an empty rail, which the datasheet states.
+   * - comp_noise
+     - The first .noise bench assumed plots named noise1 and noise2, but
+       ngspice numbers plots over the whole run, so no figure came out.
+       The divider's share was then read from the integrated plot, whose
+       per-device names end in a blank that no expression can reach, and
+       came out zero.
+     - Plots found by name, and each segment's spectrum integrated. The
+       check that rejects a zero share caught the second fault.
+   * - comp_noise
+     - Noise taken at the comparator's output landed at a different point
+       of its 0.5 mV switching window on every bisection, so the gain and
+       slope did not repeat.
+     - Noise taken at the first-stage output, with the later stages as
+       two poles at the measured decision delay.
+   * - trip_sens
+     - Sensitivities from operating points found a false trip at 0.906 V,
+       and sweeps that started near the trip left the reference in a
+       wrong state. With .nodeset the reference still moved 0.45 mV
+       between two runs that should agree.
+     - Each sensitivity taken from a ramp run, with the 50 ns step cap of
+       ramp_slow, because a 0.2 us cap stopped two runs with a time step
+       too small in the reference's well diode.

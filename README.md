@@ -33,8 +33,9 @@ monitor, the match and the reference are schematics with the kit's junction
 areas and estimated wire loads. Every figure was simulated by `signoff run
 signoff/aleth.toml` on a fresh clone on 2026-12-25. The corners are tt
 (1.2 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.3 V, 70 C). Figures that
-miss a limit are listed in signoff/pending. The harvester model is not
-built yet.
+miss a limit are listed in signoff/pending. The datasheet,
+doc/datasheet.rst, describes the IP for its user, with its curves, the
+harvester model and the inductor tool.
 
 The specification's rows are given first, with the figure of each corner.
 
@@ -56,7 +57,7 @@ The specification's rows are given first, with the figure of each corner.
 | chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.402 us         | 1.453 us         | 1.537 us         | extracted | chain      |
 | chain_pg                     | as above                          | <= 2 us        | 1.121 us         | 1.132 us         | 1.264 us         | extracted | chain      |
 | chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | not built        |                  |                  |           |            |
+| model_iout                   | model against transistors         | <= 10 %        | 0.85 %           |                  |                  | extracted | model      |
 
 In the chain the rectifier is the extracted core and the monitor is the
 schematic. The drawn core also passes its own configuration,
@@ -186,6 +187,13 @@ The other targets are listed in the following table.
 | `make crossings`   | runs the crossing corners, outside CI                                                   |
 | `make device-char` | runs the one-device characterisation that sized the stage, into build/device_char      |
 | `make venv`        | installs the Python packages of requirements.txt into build/venv                       |
+| `make inductor`    | runs the spiral's S-parameter bench and extracts its pi model                          |
+| `make model-grid`  | runs the model's rectifier tables at every corner, about an hour a corner              |
+| `make power-sweep` | model output current and efficiency from -20 to 0 dBm into 0.8, 1.0 and 1.3 V           |
+| `make monitor`     | monitor parameters, threshold spread and chatter estimate at MONITOR_CORNER             |
+| `make charge-up`   | model time from an empty rail to power-good against storage capacitance                |
+| `make plots`       | writes the datasheet's curves into doc/                                                 |
+| `make chain-empty` | the whole circuit from an empty 20 pF rail at tt, many hours                            |
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP
 OSDI models, xschem, Magic and KLayout's Python module, with the kit at
@@ -235,9 +243,10 @@ corner, and a rect run about 4 minutes.
 | ------------------ | ---------------------------------------------------------------- |
 | cells/             | xschem leaf cells, the scripts that typed two of them, and the SPICE levels above them |
 | models/            | the spiral's pi model                                            |
+| aleth/             | the harvester model (model.py, monitor.py) and the inductor tool |
 | benches/           | ngspice benches, one per figure group, and the shared stack preset |
 | layout/            | the core's drawing, extraction merge and rule measurement        |
 | signoff/           | the locked limits, both configurations and the pending list      |
 | signoff-crossings/ | the crossing corners, outside CI                                 |
-| tests/             | tests of the netlists, the layout and the rule measurement, with their cases and planted faults |
-| doc/               | design review findings, design failures and the layout picture   |
+| tests/             | tests of the netlists, the layout, the rule measurement, the model and the inductor tool, with their cases and planted faults |
+| doc/               | the datasheet with its curves and their generator, design review findings and design failures |
