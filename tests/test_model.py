@@ -176,7 +176,7 @@ def stub_ngspice(tmp_path, monkeypatch, body):
 
 
 def test_garbled_figures_are_refused():
-    text = (CASES / "model_garbled.log").read_text()
+    text = (CASES / "model_garbled.txt").read_text()
     assert model.read_figures(text, ["vd_mv"]) == {"vd_mv": 263.354}
     for name in ["iout_ua", "eff_pct", "prect_uw", "vcm_mv", "io_diff_pct"]:
         with pytest.raises(model.SimulationError):
@@ -185,7 +185,7 @@ def test_garbled_figures_are_refused():
 
 @pytest.mark.parametrize("body", [
     "exit 0",
-    f"cat {CASES / 'model_garbled.log'}",
+    f"cat {CASES / 'model_garbled.txt'}",
     "echo 'iout_ua = 14.9'; exit 1",
 ])
 def test_failed_run_raises(tmp_path, monkeypatch, body):
@@ -195,7 +195,7 @@ def test_failed_run_raises(tmp_path, monkeypatch, body):
 
 
 def test_bench_exits_non_zero_on_a_failed_simulation(tmp_path, monkeypatch):
-    stub_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'model_garbled.log'}")
+    stub_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'model_garbled.txt'}")
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     for name, value in {"SIGNOFF_DIR": tmp_path / "out", "SIGNOFF_HEADER": tmp_path / "header.spice",
