@@ -143,10 +143,12 @@ def plot_layout(gds, out):
     view.load_layout(str(gds))
     view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    layout = view.cellview(0).layout()
+    box = layout.top_cell().dbbox()
     width = 520
     height = int(round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(2.0, 2.0))
     view.save_image(str(out), width, height)
 
 

@@ -1,0 +1,840 @@
+=====================================================
+ALETH 2 GHz RF energy-harvesting front end, datasheet
+=====================================================
+
+ALETH turns 2 GHz RF from a 50 ohm source into charge on an external
+storage capacitor and hands that charge to a load once the storage rail is
+high enough to use. It is built in IHP SG13G2 from sg13_lv MOS, cap_cmim
+and the kit's rhigh resistors. A lumped matching network turns the
+single-ended input into a nearly balanced drive for a nine-stage
+cross-coupled differential-drive (CCDD) rectifier, whose gates carry a
+static forward bias of one stage voltage. A monitor of about 50 nA compares
+a divided copy of the storage rail with a MOS-only reference, asserts
+power-good and closes a PMOS load switch above its rising threshold, and
+opens it again below its falling threshold.
+
+1. Description
+==============
+
+The IP is delivered as xschem leaf schematics, the SPICE levels above them,
+a drawn and extracted rectifier core, ngspice testbenches, and two Python
+tools: a model of the harvester and an extraction tool for the matching
+spiral. The matching inductor is a bench model of an on-chip spiral (pi
+equivalent with Ls 7.1 nH, Rs 6.3 ohm, Cs 0.014 pF and substrate legs of
+2.0 kohm with 0.15 pF and 2.7 kohm with 0.09 pF), which is never drawn.
+
+The main figures at the typical corner are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Parameter
+     - Typical
+     - Source
+   * - Output current into 1.0 V at -10 dBm
+     - 14.9 uA
+     - extracted core, run S1
+   * - Efficiency into 1.0 V at -10 dBm, spiral included
+     - 14.9 %
+     - extracted core, run S1
+   * - Monitor quiescent current at 1.2 V
+     - 49.7 nA
+     - schematic, run S1
+   * - Rising threshold, 1 ms ramp
+     - 1.100 V
+     - schematic, run S1
+   * - Hysteresis
+     - 178 mV
+     - schematic, run S1
+   * - Time from 30 mV below the threshold to the switch closing, -10 dBm, 20 pF
+     - 1.40 us
+     - extracted core, run S1
+
+2. Block diagram
+================
+
+The blocks and their nets are shown in the following diagram.
+
+.. code-block:: text
+
+                 +--------+   rfp   +--------------+  vstore
+     rf_in ------| match  |========>| rect_core    |-----+-----------------+
+     (50 ohm)    | C_a,   |   rfn   | 9 CCDD stages|     |                 |
+                 | spiral,|         +--------------+     |   +---------+   |
+                 | C_n    |                              +-->| divider |   |
+                 +--------+                              |   +----+----+   |
+                                                         |        | tap    |
+                                      +-------+  vref    |   +----v----+   |   +-------------+
+                                      | vref  |--------->+-->|  comp   |---+-->| load_switch |--> vload
+                                      +-------+  ibias       +---------+ trip  +------+------+
+                                                                                      |
+                                                                                      +--> pg
+
+The cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Cell
+     - View
+     - Content
+   * - match
+     - schematic
+     - C_a (3.0 pF, 44.72 um cap_cmim) from rf_in to rfp, the spiral from
+       rfp to rfn, C_n (0.05 pF, 5.77 um cap_cmim) and an rhigh DC return
+       from rfn to ground
+   * - rect_core
+     - drawn
+     - nine identical ccdd_stage tiles stacked from ground to vstore
+   * - vref
+     - schematic
+     - self-biased MOS-only reference with its start-up leg and the
+       comparator's bias
+   * - divider
+     - schematic
+     - rhigh string with a cap_cmim copy of its ratio and the hysteresis
+       PMOS across its top segment
+   * - comp
+     - schematic
+     - continuous-time comparator with output inverters
+   * - load_switch
+     - schematic
+     - slow gate driver, pg and pgb, and the PMOS pass device
+
+3. Pins
+=======
+
+The top level aleth_top has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF from the 50 ohm source, DC-blocked by C_a
+   * - vstore
+     - inout
+     - storage rail and monitor supply, external capacitor, 0.8 to 1.3 V
+       in use
+   * - pg
+     - output
+     - power-good, at vstore while the load switch is closed
+   * - vload
+     - output
+     - switched load rail
+   * - gnd
+     - supply
+     - ground and substrate
+
+4. Electrical characteristics
+=============================
+
+Every figure below was simulated by ngspice in one of the runs of the
+following table. The corners are tt (1.2 V, 27 C), ss_cold (0.8 V, 0 C)
+and ff_hot (1.3 V, 70 C), and the rectifier rows hold the output at the
+voltage given, not at the corner supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Description
+   * - S1
+     - ``signoff run signoff/aleth.toml`` in ``bash .ci/run`` on a fresh
+       clone of the circuit of this release. The rectifier core is its
+       extracted netlist, the other blocks are schematics with junction
+       areas and estimated wire loads.
+   * - S2
+     - ``signoff run signoff-crossings/crossings.toml``, the crossed
+       corners sf, fs, ss at 70 C and ff at 0 C, 2026-12-25.
+   * - H1
+     - ``signoff sim signoff/aleth.toml monitor_iq --corner C --at vdd=1.2``
+       at each corner, schematic.
+   * - H2
+     - the monitor benches of ``make monitor`` at each corner (ramp_slow,
+       monitor_iq at 1.0 V and comp_delay), and at tt also comp_noise,
+       trip_sens and 30 mismatch samples of ramp_slow, schematic.
+   * - M1
+     - the command bench ``model`` at tt, block runs of the extracted core
+       and the rect bench on the same netlist. The figures of section 7.3
+       come from ``signoff sim signoff/aleth.toml model --corner tt``
+       before the sign-off run, and S1 repeats it.
+   * - M2
+     - ``make model-grid`` at tt, then ``make power-sweep`` and
+       ``make charge-up``, model figures from tables of the extracted core.
+   * - C1
+     - ``make chain-empty``, the whole circuit from an empty 20 pF rail at
+       tt and -10 dBm, stopped after 10 us.
+
+Minimum and maximum are taken over the three corners and typical is tt.
+Where a figure misses its limit it is marked *unmet* and is listed in
+signoff/pending. The rectifier figures are given first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 9 9 9 13 10
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Output current
+     - -10 dBm into 1.0 V
+     - 9.27 uA
+     - 14.91 uA
+     - 14.91 uA
+     - >= 12 uA, *unmet* at ff_hot
+     - extracted, S1
+   * - Output current
+     - -14 dBm into 1.0 V
+     - 0.49 uA
+     - 2.24 uA
+     - 2.53 uA
+     - >= 1.0 uA, *unmet* at ss_cold
+     - extracted, S1
+   * - Output current (stretch)
+     - -16 dBm into 1.0 V
+     - 0.03 uA
+     - 0.37 uA
+     - 0.57 uA
+     - >= 1.0 uA
+     - extracted, S1
+   * - Efficiency (stretch)
+     - -10 dBm into 1.0 V, tt
+     -
+     - 14.9 %
+     -
+     - >= 30 %
+     - extracted, S1
+   * - Efficiency
+     - -10 dBm into 0.8 V
+     - 10.6 %
+     - 13.6 %
+     - 13.6 %
+     - >= 12 %, *unmet* at ss_cold and ff_hot
+     - extracted, S1
+   * - Efficiency
+     - -10 dBm into 1.3 V
+     - 1.9 %
+     - 13.8 %
+     - 14.2 %
+     - >= 12 %, *unmet* at ff_hot
+     - extracted, S1
+   * - Current drawn from the output, RF off
+     - output held at 1.3 V
+     - 0.22 nA
+     - 1.66 nA
+     - 42.7 nA
+     - <= 50 nA
+     - extracted, S1
+
+The monitor figures are given in the following table. The falling
+threshold is the rising threshold less the hysteresis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 9 9 9 13 10
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Quiescent current
+     - vstore 1.2 V, tt
+     -
+     - 49.7 nA
+     -
+     - <= 100 nA
+     - schematic, S1
+   * - Quiescent current
+     - vstore 1.2 V, every corner
+     - 36.9 nA
+     - 49.7 nA
+     - 109.4 nA
+     - none at ss_cold and ff_hot
+     - schematic, H1
+   * - Rising threshold
+     - 1 ms ramp
+     - 1.096 V
+     - 1.100 V
+     - 1.101 V
+     - 0.98 to 1.22 V
+     - schematic, S1
+   * - Rising threshold
+     - 30 mismatch samples a corner
+     - 1.079 V
+     -
+     - 1.137 V
+     - 0.98 to 1.22 V
+     - schematic, S1
+   * - Hysteresis
+     - 1 ms ramp
+     - 167 mV
+     - 178 mV
+     - 182 mV
+     - 80 to 200 mV
+     - schematic, S1
+   * - Hysteresis
+     - 30 mismatch samples a corner
+     - 164 mV
+     -
+     - 192 mV
+     - 80 to 200 mV
+     - schematic, S1
+   * - Falling threshold
+     - 1 ms ramp
+     - 0.914 V
+     - 0.922 V
+     - 0.934 V
+     - none
+     - schematic, S1
+   * - Reference voltage
+     - vstore 1.1 V
+     - 457.5 mV
+     - 461.8 mV
+     - 461.8 mV
+     - 438.7 to 484.9 mV
+     - schematic, S1
+   * - Reference current after a rail ramp
+     - ramps of 10 us and 1 ms
+     - 3.00 nA
+     - 5.01 nA
+     - 10.68 nA
+     - >= 1 nA
+     - schematic, S1
+   * - Hysteresis switch on-resistance
+     - against its segment, at 0.94 V
+     - 0.17 %
+     - 0.22 %
+     - 0.34 %
+     - <= 1 %
+     - schematic, S1
+
+The whole circuit, with the extracted core and the schematic monitor, was
+run from a storage preset 30 mV below the rising threshold that the same
+run measured, at -10 dBm on 20 pF. Its figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 9 9 9 13 10
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Time to power-good
+     - from the RF start
+     - 1.121 us
+     - 1.121 us
+     - 1.264 us
+     - <= 2 us
+     - extracted, S1
+   * - Time to the switch closing
+     - from the RF start
+     - 1.402 us
+     - 1.402 us
+     - 1.537 us
+     - <= 2 us
+     - extracted, S1
+   * - Closings
+     - within 2 us
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - extracted, S1
+   * - Closings with the RF off
+     - same preset
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, S1
+
+The switch closes once and opens once on rail ramps of 10 us and 1 ms up
+and 1 ms down, and once when fed through 10 kohm, at every corner (run S1).
+
+5. Typical curves
+=================
+
+The curves below come from the model (run M2) and from the mismatch samples
+of run S1. The model's output current and efficiency against input power
+into 1.0 V at tt are shown in the first figure. The ss_cold and ff_hot
+curves are missing, because their tables were not completed.
+
+.. image:: power_sweep.png
+
+The model's time from an empty rail to power-good against the storage
+capacitance at tt is shown in the next figure, at -10 and -14 dBm.
+
+.. image:: charge_up.png
+
+The rising threshold of 30 mismatch samples at each corner is shown in the
+next figure, with the limits of 0.98 and 1.22 V.
+
+.. image:: vrise_mc.png
+
+The drawn rectifier core, 182 um by 364 um, is shown in the last figure.
+
+.. image:: rect_core_layout.png
+
+6. Application
+==============
+
+ALETH charges an external storage capacitor on vstore and switches it onto
+the load at vload. The benches use 20 pF, the smallest storage for which
+the whole circuit was run, and the model gives the charge-up time up to
+1 uF (section 5). The monitor draws its quiescent current from vstore
+while the storage charges, 29.7 nA at ss_cold, 51.5 nA at tt and 126.9 nA
+at ff_hot with the rail at 1.0 V (schematic, run H2), and this current is
+part of the load on the rectifier.
+
+The switch closes at the rising threshold (1.100 V typical) and opens at
+the falling threshold (0.922 V typical), so each closing hands the load the
+charge C x 0.178 V, which is 178 nC and 180 nJ for 1 uF. A load that draws
+more on average than the harvester delivers runs the storage down to the
+falling threshold, where the switch opens and the storage charges again.
+
+The storage rail is specified from 0.8 to 1.3 V, and no shunt clamp is
+built. The largest rail that the IP accepts without a clamp is therefore
+1.3 V, below the 1.5 V rating of sg13_lv. With a light load the storage
+rises above it, because the open-circuit output of the rectifier at -10 dBm
+lies well above 1.3 V. At -10 dBm the extracted core still delivers 10.6 uA
+into 1.3 V at tt and 10.9 uA at ss_cold (run S1), so the application must
+draw at least 11 uA at 1.3 V, or limit the input power, to hold the rail.
+The load rail in the benches carries 0.5 pF and 1 Mohm.
+
+7. Model
+========
+
+aleth/model.py is a describing-function model of the match and the
+rectifier. Its parameters come from short block simulations of the
+extracted core at the corner in question, and the match is held in the
+model as designed: C_a and C_n from their cap_cmim sizes with the kit's
+density of 1.5 fF/um2 and 0.04 fF/um of perimeter, scaled by the corner's
+capacitor setting, the rhigh return of 22.34 kohm, 5 fF of wiring on rfp
+and on rfn, and the spiral's pi model. Because the match is never read from
+the netlist, a slip in its schematic shows up as a difference between the
+model and the transistor run.
+
+7.1 Rectifier tables
+--------------------
+
+The core is driven by ideal bench sources on rfp and rfn with its output
+held at V. A balanced drive of differential amplitude A carries the common
+mode that the match gives, A(1/2 + m) on rfp and A(-1/2 + m) on rfn, where
+the common-mode ratio m comes from a probe run of 160 RF cycles. A drive on
+rfp alone would carry half its amplitude as common mode and gave only
+9.2 uA where the balanced drive gave 17.4 uA. The full runs last 640 RF
+cycles at the 5 ps step and average the last 40. Each gives the
+fundamental currents into rfp and rfn and the output current, and the
+mirrored drive gives the second column of the 2x2 admittance Y(A, V). The
+tables of the sweeps skip the mirrored runs and take the second column from
+the core's mirror symmetry, which held within 0.3% in output current and
+1.3% in the real input currents at tt, -10 dBm and 1.0 V. The stack is
+preset exactly as in the rect bench, scaled from the drive, because
+the gate rails of every stage sit behind about 300 Mohm of rhigh and do not
+settle within any run.
+
+7.2 Solution
+------------
+
+At an input power P the source peak is Vs = sqrt(8 R P) with R = 50 ohm.
+The match is solved by nodal analysis over rf_in, rfp and rfn, with Y(A, V)
+added at rfp and rfn, and the drive is the root of |vp - vn| = A. The tables
+are interpolated by piecewise cubic Hermite polynomials along A and then
+along V, and a point outside them is an error. The model then gives
+
+.. code-block:: text
+
+   Iout = I(A, V)
+   eff  = Iout V / (Vs^2 / 8R)
+   Prect = Re(vp ip* + vn in*) / 2
+
+7.3 Agreement
+-------------
+
+The command bench ``model`` of signoff/aleth.toml runs the block
+simulations at V = 1.0 V and five drives around the operating point, and the
+rect bench at -10 dBm into 1.0 V on the same netlist. Its figures at tt are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Model
+     - Transistors
+     - Difference
+   * - Output current into 1.0 V at -10 dBm
+     - 14.78 uA
+     - 14.91 uA
+     - 0.85 %
+   * - Differential drive, peak
+     - 264.3 mV
+     - 264.3 mV
+     - 0.0 %
+   * - Common mode, peak
+     - 47.4 mV
+     - 47.9 mV
+     - -1.2 %
+   * - RF power into the core
+     - 37.0 uW
+     - 36.0 uW
+     - 2.9 %
+   * - Efficiency
+     - 14.78 %
+     - 14.91 %
+     - 0.85 %
+
+The row model_iout holds the error of the output current below 10% at tt
+(run M1). At the operating point the core loads the match with 973 uS and
+827 fF differentially. The planted fault match_ca_short gives the
+transistors 4.14 uA while the model keeps the designed match, so the row
+fails under it.
+
+7.4 Threshold spread
+--------------------
+
+The spread of the rising threshold is propagated from the kit's mismatch
+parameters (threshold, current factor, width and length of every device)
+through sensitivities that trip_sens takes from ramp runs, one device
+parameter at a time. The propagated figures at tt are compared with the
+30 mismatch samples of ramp_slow in the following table (run H2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Model
+     - 30 samples
+   * - Sigma of the rising threshold
+     - 13.96 mV
+     - 13.90 mV
+   * - Mean
+     - 1.1000 V
+     - 1.1071 V
+   * - Lowest and highest of 30
+     - 1.0715, 1.1285 V
+     - 1.0801, 1.1362 V
+
+The reference contributes 13.4 mV of the sigma, the comparator 3.8 mV and
+the rhigh divider 0.7 mV. The largest single terms are the thresholds of
+the reference's MGS (7.5 mV) and MPS (4.4 mV). The samples' mean lies
+7.1 mV above the nominal threshold, which the linear propagation does not
+explain, and this is listed as pending.
+
+7.5 Chatter estimate
+--------------------
+
+ngspice's devices are silent in a transient, so chatter is estimated from
+a .noise analysis of the divider and comparator at the static trip
+(comp_noise, run H2) and is never a simulation. The rail-referred noise at
+the comparator's first stage is 1475 uV rms from 1 Hz to 1 GHz. The rhigh
+string contributes 36.6 uV rms of it, close to the 35 uV of kT/C on the
+tap, which shows that the resistor model makes noise. With the later
+stages as two poles at the measured decision delay (1.40 us), the noise
+crosses zero at about 7.9 kHz. On ramps slower than about 140 V/s the
+first stage is expected to toggle more than 0.01 extra times per pass
+before the hysteresis engages. The 178 mV hysteresis is about 120 times
+the rms noise, so a noise-driven opening of the switch after a closing is
+estimated far below one event in the age of the universe (10^-3208 per second).
+
+7.6 Charge-up and input-power sweeps
+------------------------------------
+
+The time from an empty rail to power-good is the integral of C dV over
+Iout(V) less the monitor's current, from 0 V to the rising threshold, plus
+the monitor's decision delay. Iout(V) comes from the tables at the input
+power, and the monitor's parameters come from run H2 at the same corner.
+The tables preset the gate rails at their settled bias, so this time is a
+lower bound from an empty rail. The whole circuit from an empty 20 pF rail
+at tt and -10 dBm (run C1) held only 0.62 V after 10 us, because its gate
+rails charge through their 120 us time constant. That run was stopped at
+10 us, and the check stands in the pending list.
+
+The model's output current and efficiency at tt (run M2) are given in the
+following table for a few input powers. Every point from -20 to 0 dBm in
+1 dB steps is in the record that ``make power-sweep`` writes, and the two
+points at 0 dBm into 1.0 and 1.3 V fail, because their drive lies above the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Input power
+     - Iout into 0.8 V
+     - Efficiency
+     - Iout into 1.0 V
+     - Efficiency
+     - Iout into 1.3 V
+     - Efficiency
+   * - -16 dBm
+     - 1.45 uA
+     - 4.6 %
+     - 0.97 uA
+     - 3.9 %
+     - 0.64 uA
+     - 3.3 %
+   * - -14 dBm
+     - 4.09 uA
+     - 8.2 %
+     - 3.31 uA
+     - 8.3 %
+     - 1.43 uA
+     - 4.7 %
+   * - -10 dBm
+     - 17.15 uA
+     - 13.7 %
+     - 14.68 uA
+     - 14.7 %
+     - 9.24 uA
+     - 12.0 %
+   * - -6 dBm
+     - 41.9 uA
+     - 13.3 %
+     - 36.8 uA
+     - 14.6 %
+     - 26.6 uA
+     - 13.8 %
+   * - -2 dBm
+     - 81.8 uA
+     - 10.4 %
+     - 73.1 uA
+     - 11.6 %
+     - 55.9 uA
+     - 11.5 %
+
+The model gives 1 uA into 1.0 V at -15.9 dBm at tt. It agrees with the
+transistors at -10 dBm into 0.8 V (13.7 % against 13.6 %, run S1) and
+1.0 V, but it reads high at lower power and low into 1.3 V. At -14 dBm into
+1.0 V it gives 3.31 uA against 2.24 uA, and at -10 dBm into 1.3 V 12.0 %
+against 13.8 %. Below 0.22 V of drive most block runs at 0.13 to 0.19 V did
+not settle within 1% in 640 RF cycles, so the table spans those drives by
+interpolation from 0.10 V. This is listed as pending.
+
+The model's time from an empty rail to power-good at tt is given in the
+following table (run M2, lower bounds as stated above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Storage
+     - -10 dBm
+     - -14 dBm
+   * - 20 pF
+     - 2.6 us
+     - 6.6 us
+   * - 100 pF
+     - 7.5 us
+     - 27 us
+   * - 1 nF
+     - 62 us
+     - 0.26 ms
+   * - 10 nF
+     - 0.61 ms
+     - 2.6 ms
+   * - 100 nF
+     - 6.1 ms
+     - 26 ms
+   * - 1 uF
+     - 61 ms
+     - 0.26 s
+
+The ss_cold and ff_hot tables were not completed (section 9), so the sweeps
+hold tt alone.
+
+8. Inductor tool
+================
+
+aleth/inductor.py extracts the pi model of a spiral from a two-port
+Touchstone file. It reads the file with scikit-rf, converts it to Y
+parameters and applies the closed-form formulas of B. C. Kim,
+Silicon-Based Integrated Inductors for Wireless Applications, Section
+II(B), equations 3 and 4. Each substrate leg is the oxide capacitance in
+series with the substrate resistance. The series branch (Ls, Rs and Cs) and
+the two legs are solved by least squares over the band below a third of
+the self-resonance, because a single frequency gives too few equations to
+separate Cs from Ls. Q is -Im(y11)/Re(y11) (Section II(A) of the same
+paper), and the self-resonance is the first frequency at which Q crosses
+zero. A file that is garbled, cut short, not a two-port or without a
+self-resonance in its sweep is rejected with one line naming the file and
+the cause.
+
+``make inductor`` runs ngspice's S-parameter analysis of the spiral model
+(benches/spiral_sp.sp, 20 MHz to 40 GHz in 20 MHz steps) into
+build/inductor/spiral.s2p and prints the extracted table with
+``python -m aleth.inductor build/inductor/spiral.s2p``. The values
+recovered from the specification's spiral are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Element
+     - Extracted
+     - Model value
+     - Unit
+   * - Ls
+     - 7.1
+     - 7.1
+     - nH
+   * - Rs
+     - 6.3
+     - 6.3
+     - ohm
+   * - Cs
+     - 0.014
+     - 0.014
+     - pF
+   * - Leg 1 oxide capacitance, substrate resistance
+     - 0.15, 2.0
+     - 0.15, 2.0
+     - pF, kohm
+   * - Leg 2 oxide capacitance, substrate resistance
+     - 0.09, 2.7
+     - 0.09, 2.7
+     - pF, kohm
+   * - Series Q (2 pi f Ls / Rs) at 2 GHz
+     - 14.16
+     - 14.16
+     -
+   * - Q of y11 at 2 GHz
+     - 8.65
+     - 8.65
+     -
+   * - Peak Q of y11
+     - 8.78 at 2.36 GHz
+     -
+     -
+   * - Self-resonance
+     - 15.87
+     - 15.87
+     - GHz
+
+Every element is recovered within 1e-6 of its value. The specification's
+Q near 14 is the series Q. The Q of y11 is lower, because it is taken with
+port 2 grounded and leg 1 loads port 1. The tests in tests/test_inductor.py
+recover every value within 1%, swap the ports (the legs swap), recover a
+second spiral of other values, and reject a garbled, a truncated, a one-port
+and a band-limited file.
+
+9. Verification
+===============
+
+ALETH is judged by the sign-off tool ``signoff`` in two configurations,
+which CI runs whole on every change with ``make check``. Only a run whose
+last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
+every failing item stands in signoff/pending with its reason. The
+configurations are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Configuration
+     - Kind
+     - Content
+   * - signoff/aleth.toml
+     - models
+     - every row of the specification at tt, ss_cold and ff_hot, the
+       mismatch rows with 30 fixed-seed samples a corner, the project's
+       own rows and goals, the model bench and two circuit faults
+   * - signoff/rect_core.toml
+     - analog
+     - DRC of the drawn core in the kit's deck, LVS, the extracted netlist
+       against the schematic, the row core_m10 on the extracted core, and
+       the layout fault
+
+Each planted fault is a patch that the sign-off applies to a copy of the
+project. The faults are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - hyst_gate_pg
+     - the hysteresis PMOS of the divider is gated by pg instead of pgb
+     - row hyst_ron
+   * - match_ca_short
+     - one side of C_a is typed a decade short, so C_a is 0.3 pF
+     - row model_iout, because the model holds the match as designed
+   * - mirror_feed
+     - the mirrored half of each drawn stage loses its rfp and rfn swap
+     - the comparison of the extracted netlist with the schematic, which
+       the sign-off reports as an error and not as a failure (see below)
+
+The crossed corners sf, fs, ss at 70 C and ff at 0 C run outside CI with
+``make crossings`` (run S2). Every row passed there, and the figures are in
+the README. The tests in tests/ run in CI with pytest. They cover the
+netlists (kit devices only), the drawn core's isolboxes and the layout
+fault, the rule measurement, the inductor tool and the model.
+
+The items that are not met or cannot be judged yet stand in signoff/pending,
+which ``make check`` prints. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - State
+   * - rect_m10, core_m10
+     - 9.27 uA at ff_hot against 12 uA, after three recorded attempts
+   * - rect_m14
+     - 0.49 uA at ss_cold against 1.0 uA, after three recorded attempts on
+       the schematic
+   * - eff_0v8, eff_1v3
+     - 10.6 % (ss_cold) and 1.9 % (ff_hot, unsettled) against 12 %
+   * - rect_settled
+     - input and output currents differ by up to 2.95 % at -14 dBm
+   * - rect_core LVS
+     - the sign-off tool cannot read the isolbox in the schematic; the
+       extracted netlist matches the schematic and a test compares the
+       isolboxes
+   * - rect_core faults
+     - the layout fault is caught as an error, which the tool's fault
+       harness does not count; a test catches it
+   * - storage_clamp
+     - the shunt clamp of the storage rail is not built
+   * - vref_supply_slope
+     - the reference moves 28.6 mV from 0.8 to 1.3 V at tt
+   * - rect_rf_off_drain
+     - the gate rails drain the storage for about 100 us after the RF stops
+   * - rect_settling_proof
+     - the rect bench cannot prove a steady state at ff_hot into 1.3 V
+   * - ci_time
+     - a whole CI run takes longer than the 30 minutes aimed at
+   * - charge_up_check
+     - the run from an empty rail (C1) did not reach power-good
+   * - threshold_spread_mean
+     - the mismatch samples' mean threshold lies 7.1 mV above nominal
+   * - model_sweep_corners
+     - the model's sweeps hold tt alone
+   * - model_low_power
+     - the model reads high below -10 dBm and low into 1.3 V
