@@ -55,7 +55,7 @@ SPIRAL_RSUB2 = 2.7e3
 # The gate rails of every stage sit behind about 300 Mohm of rhigh and
 # 0.4 pF, a time constant near 120 us, so no run settles them. Their state
 # is the stack preset, and the output current follows it: at tt and 0.27 V
-# of balanced drive it read 10.5, 17.4 and 23.2 uA after 1200 RF cycles
+# of balanced drive it read 10.5, 17.4 and 23.1 uA after 1200 RF cycles
 # with the preset scaled to 0.60, 0.76 and 0.90 of the drive. The block
 # runs scale the preset with their drive by the ratio that the rect bench's
 # preset has at tt, -10 dBm and 1.0 V (a source peak of 0.200 V over a
@@ -180,11 +180,12 @@ def match_admittance(cap_scale):
     return y
 
 
-def solve_match(core, source_peak, cap_scale):
-    """Phasors of rfp and rfn with the core's 2x2 admittance as the load."""
+def solve_match(core, peak, cap_scale):
+    """Phasors of rfp and rfn from a source of this peak, with the core's
+    2x2 admittance as the load."""
     y = match_admittance(cap_scale)
     y[1:, 1:] += core
-    nodes = np.linalg.solve(y, np.array([source_peak / SOURCE_OHM, 0, 0], complex))
+    nodes = np.linalg.solve(y, np.array([peak / SOURCE_OHM, 0, 0], complex))
     return nodes[1], nodes[2]
 
 
@@ -773,16 +774,23 @@ def tables_under(directory):
 
 
 def input_for_current(table, target_a, vout):
-    """Input power at which the model gives the target current."""
+    """Lowest input power of the sweep at which the model gives the target
+    current, between the first two powers that bracket it."""
     if isinstance(table, ModelError):
         raise table
 
     def shortfall(pin_dbm):
         return predict(table, pin_dbm, vout, table.cap).iout_a - target_a
-    low, high = SWEEP_DBM[0], SWEEP_DBM[-1]
-    if shortfall(low) > 0 or shortfall(high) < 0:
-        raise ModelError(f"{target_a * 1e6} uA not reached between {low} and {high} dBm")
-    return optimize.brentq(shortfall, low, high, xtol=1e-4)
+
+    previous = None
+    for pin_dbm in SWEEP_DBM:
+        current = shortfall(pin_dbm)
+        if current >= 0:
+            if previous is None:
+                raise ModelError(f"{target_a * 1e6} uA already reached at {pin_dbm} dBm")
+            return optimize.brentq(shortfall, previous, pin_dbm, xtol=1e-4)
+        previous = pin_dbm
+    raise ModelError(f"{target_a * 1e6} uA not reached by {SWEEP_DBM[-1]} dBm")
 
 
 def power_sweep(directory):
