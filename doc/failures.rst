@@ -300,3 +300,24 @@ bench, it says so.
      - Each sensitivity taken from a ramp run, with the 50 ns step cap of
        ramp_slow, because a 0.2 us cap stopped two runs with a time step
        too small in the reference's well diode.
+   * - model
+     - The first tables preset the stack from each input power and found
+       each point's drive by short probe runs. In the grid the probe
+       search swung back and forth, and at -7 to 0 dBm the large presets
+       gave negative output currents.
+     - The preset is fixed at 0.757 of the drive, the ratio of the rect
+       bench's own preset at tt, -10 dBm and 1.0 V, and the tables are
+       held at nodes of drive and output voltage.
+   * - model
+     - A grid up to 0.85 V of drive stopped with a time step too small at
+       a PMOS gate rail at 0.42 V of drive and above into 0 V.
+     - Drive capped at 0.44 V, which leaves 0 dBm into 1.0 and 1.3 V
+       outside the table. At tt 11 of 45 points (0.13 to 0.19 V of drive)
+       still did not settle within 1% after a rerun of 1280 RF cycles, and
+       0.44 V into 0 V still stopped. Not fixed; the model's low-power
+       figures are listed.
+   * - model
+     - The ff_hot grid ran on two jobs beside other runs and stopped at
+       the 90-minute limit of its bench after 94 of 100 runs.
+     - The bench's limit raised to 300 minutes. The ss_cold and ff_hot
+       grids were not rerun, and the sweeps hold tt alone.
