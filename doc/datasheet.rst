@@ -148,9 +148,9 @@ voltage given, not at the corner supply.
      - Description
    * - S1
      - ``signoff run signoff/aleth.toml`` in ``bash .ci/run`` on a fresh
-       clone of the circuit of this release. The rectifier core is its
-       extracted netlist, the other blocks are schematics with junction
-       areas and estimated wire loads.
+       clone of the circuit of this release, 2026-12-25. The rectifier core
+       is its extracted netlist, the other blocks are schematics with
+       junction areas and estimated wire loads.
    * - S2
      - ``signoff run signoff-crossings/crossings.toml``, the crossed
        corners sf, fs, ss at 70 C and ff at 0 C, 2026-12-25.
@@ -162,10 +162,11 @@ voltage given, not at the corner supply.
        monitor_iq at 1.0 V and comp_delay), and at tt also comp_noise,
        trip_sens and 30 mismatch samples of ramp_slow, schematic.
    * - M1
-     - the command bench ``model`` at tt, block runs of the extracted core
-       and the rect bench on the same netlist. The figures of section 7.3
-       come from ``signoff sim signoff/aleth.toml model --corner tt``
-       before the sign-off run, and S1 repeats it.
+     - the command bench ``model`` at tt in the same kind of run as S1 on
+       2026-12-26, block runs of the extracted core and the rect bench on
+       the same netlist. That run repeated every rectifier and monitor
+       figure of S1 exactly, and its chain runs stopped at the bench's
+       30-minute limit beside the model's block runs.
    * - M2
      - ``make model-grid`` at tt, then ``make power-sweep`` and
        ``make charge-up``, model figures from tables of the extracted core.

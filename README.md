@@ -57,7 +57,10 @@ The specification's rows are given first, with the figure of each corner.
 | chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.402 us         | 1.453 us         | 1.537 us         | extracted | chain      |
 | chain_pg                     | as above                          | <= 2 us        | 1.121 us         | 1.132 us         | 1.264 us         | extracted | chain      |
 | chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | 0.85 %           |                  |                  | extracted | model      |
+| model_iout                   | model against transistors         | <= 10 %        | 0.85 % (1)       |                  |                  | extracted | model      |
+
+(1) From the same kind of run on a fresh clone on 2026-12-26, which
+repeated every other rectifier and monitor figure above exactly.
 
 In the chain the rectifier is the extracted core and the monitor is the
 schematic. The drawn core also passes its own configuration,
