@@ -126,8 +126,9 @@ chain-empty: netlists layout
 	signoff sim signoff/aleth.toml chain_empty --corner tt
 
 # Rectifier tables of the model at every corner, about an hour a corner.
-# A corner whose grid fails is written to grid_failures.txt and the sweeps
-# write its figures as failed.
+# A corner whose grid fails is written to grid_failures.txt. Its failed
+# points stand in its table, but a grid stopped before writing its table
+# leaves that corner out of the sweeps, so read grid_failures.txt with them.
 MODEL_DIR     := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 
