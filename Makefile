@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists layout rules chain crossings device-char inductor monitor chain-empty model-grid power-sweep charge-up plots check test signoff pending clean
+.PHONY: all venv netlists layout rules chain crossings device-char inductor monitor chain-empty model-grid power-sweep charge-up compare plots check test signoff pending clean
 
 all: netlists layout
 
@@ -127,10 +127,12 @@ chain-empty: netlists layout
 
 # Rectifier tables of the model at every corner, about an hour a corner.
 # A corner whose grid fails is written to grid_failures.txt. Its failed
-# points stand in its table, but a grid stopped before writing its table
-# leaves that corner out of the sweeps, so read grid_failures.txt with them.
+# points stand in its table, and a corner with no table at all stands in
+# the sweeps with every figure written as failed.
 MODEL_DIR     := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
+comma         := ,
+MODEL_LIST    := $(subst $() $(),$(comma),$(strip $(MODEL_CORNERS)))
 
 model-grid: netlists layout venv
 	@mkdir -p $(MODEL_DIR)
@@ -143,11 +145,17 @@ model-grid: netlists layout venv
 	@cat $(MODEL_DIR)/grid_failures.txt 2>/dev/null || true
 
 power-sweep: venv
-	$(VENV)/bin/python -m aleth.model power-sweep $(MODEL_DIR)
+	$(VENV)/bin/python -m aleth.model power-sweep $(MODEL_DIR) --corners $(MODEL_LIST)
 
 # The monitor parameters come from make monitor at each corner.
 charge-up: venv
-	$(VENV)/bin/python -m aleth.model charge-up $(MODEL_DIR) --monitor build/monitor/{corner}
+	$(VENV)/bin/python -m aleth.model charge-up $(MODEL_DIR) --monitor build/monitor/{corner} \
+	    --corners $(MODEL_LIST)
+
+# The model beside the rect rows of the last sign-off run of aleth
+compare: venv
+	$(VENV)/bin/python -m aleth.model compare $(MODEL_DIR) build/signoff/aleth/spec/values.csv \
+	    --corners $(MODEL_LIST)
 
 # Datasheet curves, from the model's sweeps and the last sign-off run
 plots: venv

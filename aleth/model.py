@@ -755,9 +755,13 @@ STORAGE_F   = [mantissa * 10.0 ** exponent for exponent in range(-11, -5)
 CHARGE_STEPS = 200
 
 
-def tables_under(directory):
-    """Table of each corner under a folder; a table that cannot be read
-    stands as its error, named by its run folder."""
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def tables_under(directory, corners):
+    """Table of each expected corner under a folder. A table that cannot be
+    read, and a corner with no table, stand as their error, so the sweeps
+    write that corner's figures as failed."""
     found = {}
     for path in sorted(pathlib.Path(directory).rglob("rect_table.json")):
         try:
@@ -765,12 +769,15 @@ def tables_under(directory):
             corner = table.corner
         except ModelError as error:
             table, corner = error, path.parent.name
+        if corner not in corners:
+            raise ModelError(f"{path} holds corner {corner}, not one of {', '.join(corners)}")
         if corner in found:
             raise ModelError(f"two tables of corner {corner}: {found[corner][0]} and {path}")
         found[corner] = (path, table)
-    if not found:
-        raise ModelError(f"no rect_table.json under {directory}")
-    return found
+    for corner in corners:
+        if corner not in found:
+            found[corner] = (None, ModelError(f"no rect_table.json of corner {corner} under {directory}"))
+    return {corner: found[corner] for corner in corners}
 
 
 def input_for_current(table, target_a, vout):
@@ -793,10 +800,10 @@ def input_for_current(table, target_a, vout):
     raise ModelError(f"{target_a * 1e6} uA not reached by {SWEEP_DBM[-1]} dBm")
 
 
-def power_sweep(directory):
+def power_sweep(directory, corners):
     directory = pathlib.Path(directory)
     rows, targets = [], []
-    for corner, (path, table) in tables_under(directory).items():
+    for corner, (path, table) in tables_under(directory, corners).items():
         for vout in SWEEP_VOLTS:
             for pin_dbm in SWEEP_DBM:
                 try:
@@ -844,13 +851,13 @@ def rise_per_farad(table, pin_dbm, monitor):
     return float(np.trapezoid(1 / net, volts))
 
 
-def charge_up(directory, monitor_pattern, read_params=None):
+def charge_up(directory, monitor_pattern, corners, read_params=None):
     if read_params is None:
         from aleth.monitor import read_params
 
     directory = pathlib.Path(directory)
     rows = []
-    for corner, (path, table) in tables_under(directory).items():
+    for corner, (path, table) in tables_under(directory, corners).items():
         monitor_dir = pathlib.Path(monitor_pattern.format(corner=corner, dir=directory))
         try:
             params = read_params(monitor_dir, corner)
@@ -884,6 +891,65 @@ def charge_up(directory, monitor_pattern, read_params=None):
     return sum(row[-1].startswith("failed") for row in rows)
 
 
+# ---------------------------------------------------------------- against the transistors
+
+# Rows of the sign-off whose figure the model also gives: the rect bench's
+# output current or efficiency at one input power and output voltage.
+COMPARED_ROWS = {"rect_m10": "iout_ua", "rect_m14": "iout_ua", "rect_m16": "iout_ua",
+                 "eff_0v8": "eff_pct", "eff_1v3": "eff_pct"}
+WHERE = re.compile(r"^(\w+) pin_dbm=(-?[\d.]+) vdd=([\d.]+)$")
+
+
+def sim_rows(values_csv):
+    """The compared rows of a sign-off values.csv, as (row, corner, dBm, V, value)."""
+    found = []
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record.get("row") not in COMPARED_ROWS:
+                continue
+            where = WHERE.match(record.get("where", ""))
+            if not where:
+                raise ModelError(f"{values_csv}: row {record['row']} at '{record.get('where')}' is not read")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ModelError(f"{values_csv}: row {record['row']} has value {record.get('value')}") from None
+            found.append((record["row"], where.group(1), float(where.group(2)), float(where.group(3)), value))
+    if not found:
+        raise ModelError(f"{values_csv} holds none of {', '.join(COMPARED_ROWS)}")
+    return found
+
+
+def compare(directory, values_csv, corners):
+    """The model's figure beside each compared row of the sign-off. The two
+    share the rect bench's stack preset only at -10 dBm: the bench scales its
+    preset with the source peak, the block runs with the drive."""
+    directory = pathlib.Path(directory)
+    tables = tables_under(directory, corners)
+    rows = []
+    for row, corner, pin_dbm, vout, sim in sim_rows(values_csv):
+        if corner not in tables:
+            continue
+        table = tables[corner][1]
+        try:
+            if isinstance(table, ModelError):
+                raise table
+            model = predict(table, pin_dbm, vout, table.cap)
+            value = model.iout_a * 1e6 if COMPARED_ROWS[row] == "iout_ua" else model.eff * 100
+            rows.append([row, corner, pin_dbm, vout, fmt(sim), fmt(value), fmt(error_pct(value, sim))])
+        except ModelError as error:
+            rows.append([row, corner, pin_dbm, vout, fmt(sim), "failed", str(error)])
+    with open(directory / "compare.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "corner", "pin_dbm", "vout_v", "transistors", "model", "error_pct"])
+        writer.writerows(rows)
+    print("Model against the transistor rows of the sign-off")
+    print(f"{'row':10} {'corner':8} {'pin_dbm':>8} {'vout_v':>7} {'transistors':>12} {'model':>10} {'error_pct':>10}")
+    for row, corner, pin_dbm, vout, sim, value, error in rows:
+        print(f"{row:10} {corner:8} {pin_dbm:8.1f} {vout:7.2f} {sim:>12} {value:>10} {error:>10}")
+    return sum(row[5] == "failed" for row in rows)
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):
@@ -895,6 +961,12 @@ def main(argv=None):
     sweep.add_argument("directory")
     charge = commands.add_parser("charge-up")
     charge.add_argument("directory")
+    against = commands.add_parser("compare")
+    against.add_argument("directory")
+    against.add_argument("values", help="spec/values.csv of a sign-off run")
+    for command in (sweep, charge, against):
+        command.add_argument("--corners", default=",".join(MODEL_CORNERS),
+                             help="corners whose figures are expected, with commas between them")
     charge.add_argument("--monitor", default="{dir}/monitor",
                         help="folder of the monitor benches, {dir} and {corner} expanded")
     arguments = parser.parse_args(argv)
@@ -905,13 +977,15 @@ def main(argv=None):
         elif arguments.command == "grid":
             grid()
         elif arguments.command == "power-sweep":
-            failed = power_sweep(arguments.directory)
+            failed = power_sweep(arguments.directory, arguments.corners.split(","))
+        elif arguments.command == "compare":
+            failed = compare(arguments.directory, arguments.values, arguments.corners.split(","))
         else:
-            failed = charge_up(arguments.directory, arguments.monitor)
+            failed = charge_up(arguments.directory, arguments.monitor, arguments.corners.split(","))
     except (ModelError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    if arguments.command in ("power-sweep", "charge-up") and failed:
+    if arguments.command in ("power-sweep", "charge-up", "compare") and failed:
         print(f"model: {failed} figures failed, written as failed", file=sys.stderr)
         return 1
     return 0

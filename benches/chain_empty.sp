@@ -9,6 +9,7 @@ ALETH whole circuit charging an empty storage on RF
 .param ncycles  = 240000
 .param nafter   = 4000
 .param nlap     = 20000
+.param gates    = 0
 .csparam tstop  = {ncycles / 2e9}
 .csparam tafter = {nafter / 2e9}
 .csparam tlap   = {nlap / 2e9}
@@ -24,6 +25,15 @@ rload   vload   0       1meg
 
 xtop    rf_in   vstore  pg      vload   0       aleth_top
 
+* ---------------------------------------------------------------- start
+* With gates = 0 every node starts at 0 V. With gates = 1 the storage and
+* the stack still start at 0 V, but the rectifier's gate rails, replicas
+* and coupling nodes start at the offsets that the rect bench presets at
+* this power, the state that the model's charge-up assumes. Their own time
+* constant is near 120 us, far longer than a run can reach.
+.param preset_vout=0 preset_vrf={gates*vrf_pk}
+.include rect_preset.inc
+
 * Output is kept on a 1 ns grid, because a run of 10^5 RF cycles at the
 * 5 ps step would otherwise hold gigabytes of points.
 .options method=gear reltol=1e-4 interp
@@ -32,9 +42,9 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 set num_threads=1
 
 * ---------------------------------------------------------------- charge-up
-* Every node starts at 0 V. The run pauses every 20000 RF cycles to print
-* its progress, and stops 4000 RF cycles after the load rail passes 1.0 V,
-* which follows the closing, or after ncycles.
+* The run starts from the state set above (uic). It pauses every nlap RF
+* cycles to print its progress, and stops nafter RF cycles after the load
+* rail passes 1.0 V, which follows the closing, or after ncycles.
 save v(vstore) v(pg) v(vload)
 let tnext  = tlap
 let closed = 0

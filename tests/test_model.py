@@ -230,7 +230,7 @@ def test_charge_up_writes_never_and_failed(tmp_path, capsys):
     table = linear_table([0.0, 1.2], bracket(), sloped)
     table.save(tmp_path / "rect_table.json")
     starved = StandInMonitor(vrise_v=1.1, vfall_v=0.97, iq_na=1e6, delay_us=0.5)
-    failed = model.charge_up(tmp_path, "{dir}", lambda directory, corner: starved)
+    failed = model.charge_up(tmp_path, "{dir}", ["tt"], lambda directory, corner: starved)
     rows = list(csv.DictReader(open(tmp_path / "charge_up.csv")))
     assert len(rows) == 2 * len(model.STORAGE_F)
     assert {row["t_pg_us_model"] for row in rows if row["pin_dbm"] == "-10.0"} == {"never"}
@@ -242,7 +242,7 @@ def test_charge_up_writes_never_and_failed(tmp_path, capsys):
 def test_power_sweep_keeps_failed_points(tmp_path):
     table = linear_table([0.8, 1.3], bracket())
     table.save(tmp_path / "rect_table.json")
-    failed = model.power_sweep(tmp_path)
+    failed = model.power_sweep(tmp_path, ["tt"])
     rows = list(csv.DictReader(open(tmp_path / "power_sweep.csv")))
     assert len(rows) == len(model.SWEEP_DBM) * len(model.SWEEP_VOLTS)
     good = [row for row in rows if row["status"] == "ok"]
@@ -290,11 +290,39 @@ def test_unreadable_table_is_written_as_failed(tmp_path):
     table.save(tmp_path / "tt" / "rect_table.json")
     (tmp_path / "ss_cold").mkdir()
     (tmp_path / "ss_cold" / "rect_table.json").write_text('{"corner": "ss_cold", "points": [')
-    model.power_sweep(tmp_path)
+    model.power_sweep(tmp_path, ["tt", "ss_cold"])
     rows = list(csv.DictReader(open(tmp_path / "power_sweep.csv")))
     cold = [row for row in rows if row["corner"] == "ss_cold"]
     assert len(cold) == len(model.SWEEP_DBM) * len(model.SWEEP_VOLTS)
     assert all(row["status"] != "ok" and row["iout_ua"] == "failed" for row in cold)
+
+
+def test_a_corner_without_a_table_is_written_as_failed(tmp_path):
+    linear_table([0.8, 1.3], bracket()).save(tmp_path / "rect_table.json")
+    every = len(model.SWEEP_DBM) * len(model.SWEEP_VOLTS)
+    failed = model.power_sweep(tmp_path, ["tt", "ff_hot"])
+    rows = list(csv.DictReader(open(tmp_path / "power_sweep.csv")))
+    hot = [row for row in rows if row["corner"] == "ff_hot"]
+    assert len(hot) == every
+    assert all(row["iout_ua"] == "failed" and "no rect_table.json of corner ff_hot" in row["status"]
+               for row in hot)
+    targets = list(csv.DictReader(open(tmp_path / "power_for_1ua.csv")))
+    assert [row["corner"] for row in targets] == ["tt", "ff_hot"]
+    assert targets[1]["pin_dbm_for_1ua_into_1v"].startswith("failed")
+    assert failed >= every + 1
+
+    monitor = StandInMonitor(vrise_v=1.1, vfall_v=0.97, iq_na=50.0, delay_us=0.5)
+    model.charge_up(tmp_path, "{dir}", ["tt", "ff_hot"], lambda directory, corner: monitor)
+    rows = list(csv.DictReader(open(tmp_path / "charge_up.csv")))
+    hot = [row for row in rows if row["corner"] == "ff_hot"]
+    assert len(hot) == len(model.CHARGE_DBM) * len(model.STORAGE_F)
+    assert all(row["t_pg_us_model"].startswith("failed") for row in hot)
+
+
+def test_a_table_of_an_unexpected_corner_is_refused(tmp_path):
+    linear_table([0.8, 1.3], bracket()).save(tmp_path / "rect_table.json")
+    with pytest.raises(model.ModelError, match="not one of ss_cold"):
+        model.power_sweep(tmp_path, ["ss_cold"])
 
 
 def test_a_short_row_is_left_out_only_where_it_falls_short():
@@ -304,3 +332,34 @@ def test_a_short_row_is_left_out_only_where_it_falls_short():
     assert model.predict(table, -10.0, 1.0).drive_v == pytest.approx(bracket()[1], rel=1e-6)
     with pytest.raises(model.ModelError, match="outside the table"):
         model.predict(table, -10.0, 0.4)
+
+
+# ---------------------------------------------------------------- against the sign-off rows
+
+def test_compare_sets_the_model_beside_each_row(tmp_path):
+    table = linear_table([0.8, 1.0, 1.3], bracket())
+    table.save(tmp_path / "rect_table.json")
+    expected = model.predict(table, -10.0, 1.0).iout_a * 1e6
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      f"rect_m10,tt pin_dbm=-10 vdd=1.0,{expected * 1.25},uA,schematic\n"
+                      "rect_m14,tt pin_dbm=-14 vdd=1.0,2.0,uA,schematic\n"
+                      "vrise,tt,1.1,V,schematic\n")
+    failed = model.compare(tmp_path, values, ["tt"])
+    rows = list(csv.DictReader(open(tmp_path / "compare.csv")))
+    assert [row["row"] for row in rows] == ["rect_m10", "rect_m14"]
+    assert float(rows[0]["model"]) == pytest.approx(expected, rel=1e-4)
+    assert float(rows[0]["error_pct"]) == pytest.approx(20.0, rel=1e-3)
+    assert rows[1]["model"] == "failed" and "outside the table" in rows[1]["error_pct"]
+    assert failed == 1
+
+
+def test_compare_refuses_a_row_it_cannot_read(tmp_path):
+    linear_table([0.8, 1.3], bracket()).save(tmp_path / "rect_table.json")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nrect_m10,tt at -10 dBm,14.9,uA,schematic\n")
+    with pytest.raises(model.ModelError, match="is not read"):
+        model.compare(tmp_path, values, ["tt"])
+    values.write_text("row,where,value,unit,netlist\nvrise,tt,1.1,V,schematic\n")
+    with pytest.raises(model.ModelError, match="holds none of"):
+        model.compare(tmp_path, values, ["tt"])
