@@ -903,7 +903,11 @@ WHERE = re.compile(r"^(\w+) pin_dbm=(-?[\d.]+) vdd=([\d.]+)$")
 def sim_rows(values_csv):
     """The compared rows of a sign-off values.csv, as (row, corner, dBm, V, value)."""
     found = []
-    with open(values_csv, newline="") as handle:
+    try:
+        handle = open(values_csv, newline="")
+    except OSError as error:
+        raise ModelError(f"{values_csv}: {error.strerror}") from None
+    with handle:
         for record in csv.DictReader(handle):
             if record.get("row") not in COMPARED_ROWS:
                 continue

@@ -10,9 +10,11 @@ ALETH whole circuit charging an empty storage on RF
 .param nafter   = 4000
 .param nlap     = 20000
 .param gates    = 0
+.param vstart   = 0
 .csparam tstop  = {ncycles / 2e9}
 .csparam tafter = {nafter / 2e9}
 .csparam tlap   = {nlap / 2e9}
+.csparam start  = {vstart}
 
 * ---------------------------------------------------------------- source
 vrf     rfsrc   0       sin(0 {vrf_pk} 2g)
@@ -26,12 +28,14 @@ rload   vload   0       1meg
 xtop    rf_in   vstore  pg      vload   0       aleth_top
 
 * ---------------------------------------------------------------- start
-* With gates = 0 every node starts at 0 V. With gates = 1 the storage and
-* the stack still start at 0 V, but the rectifier's gate rails, replicas
-* and coupling nodes start at the offsets that the rect bench presets at
-* this power, the state that the model's charge-up assumes. Their own time
-* constant is near 120 us, far longer than a run can reach.
-.param preset_vout=0 preset_vrf={gates*vrf_pk}
+* The storage and the stack start at vstart, and the monitor at its
+* operating point there. With gates = 0 the rectifier's gate rails,
+* replicas and coupling nodes start on their stage rails, and with
+* gates = 1 at the offsets that the rect bench presets at this power, the
+* state that the model's charge-up assumes. Their own time constant is
+* near 120 us, far longer than a run can reach.
+.param preset_vout={vstart} preset_vrf={gates*vrf_pk}
+.ic v(vstore)={vstart}  v(pg)=0  v(xtop.xmon.pgb)={vstart}
 .include rect_preset.inc
 
 * Output is kept on a 1 ns grid, because a run of 10^5 RF cycles at the
@@ -42,16 +46,16 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 set num_threads=1
 
 * ---------------------------------------------------------------- charge-up
-* The run starts from the state set above (uic). It pauses every nlap RF
-* cycles to print its progress, and stops nafter RF cycles after the load
-* rail passes 1.0 V, which follows the closing, or after ncycles.
+* The run pauses every nlap RF cycles to print its progress, and stops
+* nafter RF cycles after the load rail passes 1.0 V, which follows the
+* closing, or after ncycles.
 save v(vstore) v(pg) v(vload)
 let tnext  = tlap
 let closed = 0
 let done   = 0
 stop when time > $&tnext
 stop when v(vload) > 1.0
-tran 1n $&tstop 0 5p uic
+tran 1n $&tstop 0 5p
 while done < 1
   let count = length(time)
   let tnow  = time[count-1]
@@ -87,7 +91,10 @@ end
 * crossing there is not counted.
 let pg_half   = v(pg) - 0.5*v(vstore)
 let load_half = v(vload) - 0.5*v(vstore)
-meas tran t_live_s  when v(vstore)=0.05 rise=1
+let t_live_s = 0
+if start < 0.05
+  meas tran t_live_s when v(vstore)=0.05 rise=1
+end
 meas tran t_pg_s    when pg_half=0   rise=1 from=$&t_live_s
 meas tran t_close_s when load_half=0 rise=1 from=$&t_live_s
 meas tran vstore_pg_v    find v(vstore) at=$&t_pg_s

@@ -168,11 +168,27 @@ voltage given, not at the corner supply.
        figure of S1 exactly, and its chain runs stopped at the bench's
        30-minute limit beside the model's block runs.
    * - M2
-     - ``make model-grid`` at tt, then ``make power-sweep`` and
-       ``make charge-up``, model figures from tables of the extracted core.
+     - the model's tables of the extracted core at every corner (``make
+       model-grid`` at tt on 2026-12-25, ``signoff sim signoff/aleth.toml
+       model_grid --corner C`` at ss_cold and ff_hot on 2026-12-26), then
+       ``make power-sweep``, ``make charge-up`` and ``make compare``
+       against the rectifier rows of S1. Model figures.
+   * - H3
+     - ``signoff sim signoff/aleth.toml ramp_slow --corner tt --samples 30
+       --seed 2``, a second draw of 30 mismatch samples, schematic.
+   * - D1
+     - ``signoff sim signoff/aleth.toml rect --corner C --at pin_dbm=-14
+       --at vdd=1.0 --at preset_vrf=P``, the rect bench with its stack
+       preset scaled from the drive as the model scales it, at tt
+       (P = 0.1616 V) and ss_cold (P = 0.184 V), extracted core.
    * - C1
      - ``make chain-empty``, the whole circuit from an empty 20 pF rail at
        tt and -10 dBm, stopped after 10 us.
+   * - C2
+     - ``signoff sim signoff/aleth.toml chain_empty --corner tt --at
+       gates=1``, the same run with the rectifier's gate rails preset,
+       from 0 V (stopped after 2 us) and with ``--at vstart=0.8`` from
+       0.8 V (stopped after 1.5 us).
 
 Minimum and maximum are taken over the three corners and typical is tt.
 Where a figure misses its limit it is marked *unmet* and is listed in
@@ -377,13 +393,15 @@ and 1 ms down, and once when fed through 10 kohm, at every corner (run S1).
 
 The curves below come from the model (run M2) and from the mismatch samples
 of run S1. The model's output current and efficiency against input power
-into 1.0 V at tt are shown in the first figure. The ss_cold and ff_hot
-curves are missing, because their tables were not completed.
+into 1.0 V at the three corners are shown in the first figure. A negative
+output current (reverse leakage at ff_hot below -16 dBm) appears only in
+the efficiency panel.
 
 .. image:: power_sweep.png
 
 The model's time from an empty rail to power-good against the storage
-capacitance at tt is shown in the next figure, at -10 and -14 dBm.
+capacitance at the three corners is shown in the next figure, at -10 and
+-14 dBm. It is a lower bound (section 7.6).
 
 .. image:: charge_up.png
 
@@ -401,8 +419,11 @@ The drawn rectifier core, 182 um by 364 um, is shown in the last figure.
 
 ALETH charges an external storage capacitor on vstore and switches it onto
 the load at vload. The benches use 20 pF, the smallest storage for which
-the whole circuit was run, and the model gives the charge-up time up to
-1 uF (section 5). The monitor draws its quiescent current from vstore
+the whole circuit was run, and the model gives a lower bound of the
+charge-up time up to 1 uF (sections 5 and 7.6). On 20 pF the whole circuit
+reached power-good from 30 mV below the threshold (chain_tt), but in no run
+that started from 0.8 V or below, because the rectifier's gate rails follow
+a rising storage only with their time constant of about 120 us. The monitor draws its quiescent current from vstore
 while the storage charges, 29.7 nA at ss_cold, 51.5 nA at tt and 126.9 nA
 at ff_hot with the rail at 1.0 V (schematic, run H2), and this current is
 part of the load on the rectifier.
@@ -449,10 +470,17 @@ fundamental currents into rfp and rfn and the output current, and the
 mirrored drive gives the second column of the 2x2 admittance Y(A, V). The
 tables of the sweeps skip the mirrored runs and take the second column from
 the core's mirror symmetry, which held within 0.3% in output current and
-1.3% in the real input currents at tt, -10 dBm and 1.0 V. The stack is
-preset exactly as in the rect bench, scaled from the drive, because
-the gate rails of every stage sit behind about 300 Mohm of rhigh and do not
-settle within any run.
+1.3% in the real input currents at tt, -10 dBm and 1.0 V.
+
+The gate rails of every stage sit behind about 300 Mohm of rhigh and do not
+settle within any run, so the output current follows their preset. The
+block runs take the offsets of the rect bench's preset file and scale them
+with 0.757 of the drive, where the rect bench scales them with the source
+peak. The two agree at tt, -10 dBm and 1.0 V, where the ratio was taken.
+At lower power the match's voltage gain rises and the bench's preset falls
+to 0.55 of its drive at tt and -14 dBm and 0.52 at ss_cold. The model's
+figures there belong to its own preset state, and section 7.6 compares the
+two.
 
 7.2 Solution
 ------------
@@ -518,31 +546,50 @@ fails under it.
 The spread of the rising threshold is propagated from the kit's mismatch
 parameters (threshold, current factor, width and length of every device)
 through sensitivities that trip_sens takes from ramp runs, one device
-parameter at a time. The propagated figures at tt are compared with the
-30 mismatch samples of ramp_slow in the following table (run H2).
+parameter at a time. The propagated figures at tt are compared with two
+draws of 30 mismatch samples of ramp_slow in the following table, the
+first from run H2 (seeds 1 to 30) and the second from ``signoff sim
+signoff/aleth.toml ramp_slow --corner tt --samples 30 --seed 2`` (seeds
+20001 to 20030), both on the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
      - Model
-     - 30 samples
+     - First draw
+     - Second draw
    * - Sigma of the rising threshold
      - 13.96 mV
      - 13.90 mV
+     - 13.46 mV
    * - Mean
      - 1.1000 V
      - 1.1071 V
+     - 1.0999 V
    * - Lowest and highest of 30
      - 1.0715, 1.1285 V
      - 1.0801, 1.1362 V
+     - 1.0660, 1.1241 V
 
 The reference contributes 13.4 mV of the sigma, the comparator 3.8 mV and
 the rhigh divider 0.7 mV. The largest single terms are the thresholds of
-the reference's MGS (7.5 mV) and MPS (4.4 mV). The samples' mean lies
-7.1 mV above the nominal threshold, which the linear propagation does not
-explain, and this is listed as pending.
+the reference's MGS (7.5 mV) and MPS (4.4 mV). The first draw's mean lies
+7.1 mV above the nominal threshold, 2.8 times its standard error, and the
+second draw's lies 0.1 mV below it. Over all 60 samples the mean is
+1.1035 V with a sigma of 14.0 mV, 1.9 standard errors above nominal, so no
+shift of the mean is resolved. With the MOS mismatch parameters of the
+kit's mismatch library set to zero and the resistors still drawn, the
+decks of seeds 1 and 2 gave 1.1004 and 1.1000 V (ngspice by hand), so that
+library's nominal devices agree with the typical ones.
+
+Note that the kit draws the number of standard deviations of each rhigh
+mismatch parameter (nsmm_rsh, nsmm_w, nsmm_l) as gauss(1, 1), about a mean
+of one rather than zero. Over 300 draws this put a 0.5 by 20 um rhigh
+1.2% above its typical value. The
+divider's segments are nearly equal, so this moves the threshold by only
+0.03 mV.
 
 7.5 Chatter estimate
 --------------------
@@ -563,108 +610,196 @@ estimated far below one event in the age of the universe (10^-3208 per second).
 7.6 Charge-up and input-power sweeps
 ------------------------------------
 
-The time from an empty rail to power-good is the integral of C dV over
-Iout(V) less the monitor's current, from 0 V to the rising threshold, plus
-the monitor's decision delay. Iout(V) comes from the tables at the input
-power, and the monitor's parameters come from run H2 at the same corner.
-The tables preset the gate rails at their settled bias, so this time is a
-lower bound from an empty rail. The whole circuit from an empty 20 pF rail
-at tt and -10 dBm (run C1) held only 0.62 V after 10 us, because its gate
-rails charge through their 120 us time constant. That run was stopped at
-10 us, and the check stands in the pending list.
-
-The model's output current and efficiency at tt (run M2) are given in the
-following table for a few input powers. Every point from -20 to 0 dBm in
-1 dB steps is in the record that ``make power-sweep`` writes, and the two
-points at 0 dBm into 1.0 and 1.3 V fail, because their drive lies above the
-table.
+The model's output current and efficiency into 1.0 V are given for a few
+input powers at the three corners in the following table (run M2). Every
+point from -20 to 0 dBm in 1 dB steps into 0.8, 1.0 and 1.3 V is in the
+record that ``make power-sweep`` writes. Six points at 0 and -1 dBm fail
+there, because their drive lies above the table's 0.44 V.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - Input power
-     - Iout into 0.8 V
+     - Iout, tt
      - Efficiency
-     - Iout into 1.0 V
+     - Iout, ss_cold
      - Efficiency
-     - Iout into 1.3 V
+     - Iout, ff_hot
      - Efficiency
    * - -16 dBm
-     - 1.45 uA
-     - 4.6 %
      - 0.97 uA
      - 3.9 %
-     - 0.64 uA
-     - 3.3 %
+     - 0.56 uA
+     - 2.2 %
+     - 0.36 uA
+     - 1.4 %
    * - -14 dBm
-     - 4.09 uA
-     - 8.2 %
      - 3.31 uA
      - 8.3 %
-     - 1.43 uA
-     - 4.7 %
+     - 2.30 uA
+     - 5.8 %
+     - 2.23 uA
+     - 5.6 %
    * - -10 dBm
-     - 17.15 uA
-     - 13.7 %
      - 14.68 uA
      - 14.7 %
-     - 9.24 uA
-     - 12.0 %
+     - 14.28 uA
+     - 14.3 %
+     - 9.27 uA
+     - 9.3 %
    * - -6 dBm
-     - 41.9 uA
-     - 13.3 %
      - 36.8 uA
      - 14.6 %
-     - 26.6 uA
-     - 13.8 %
+     - 40.2 uA
+     - 16.0 %
+     - 24.7 uA
+     - 9.8 %
    * - -2 dBm
-     - 81.8 uA
-     - 10.4 %
      - 73.1 uA
      - 11.6 %
-     - 55.9 uA
-     - 11.5 %
+     - 84.8 uA
+     - 13.4 %
+     - 52.2 uA
+     - 8.3 %
 
-The model gives 1 uA into 1.0 V at -15.9 dBm at tt. It agrees with the
-transistors at -10 dBm into 0.8 V (13.7 % against 13.6 %, run S1) and
-1.0 V, but it reads high at lower power and low into 1.3 V. At -14 dBm into
-1.0 V it gives 3.31 uA against 2.24 uA, and at -10 dBm into 1.3 V 12.0 %
-against 13.8 %. Below 0.22 V of drive most block runs at 0.13 to 0.19 V did
-not settle within 1% in 640 RF cycles, so the table spans those drives by
-interpolation from 0.10 V. This is listed as pending.
+The model gives 1 uA into 1.0 V at -15.9 dBm at tt, -15.3 dBm at ss_cold
+and -15.2 dBm at ff_hot. Of the 45 block runs of each table, 12 failed at
+tt, 10 at ss_cold and 11 at ff_hot. Most did not settle within 1% in 1280
+RF cycles at 0.13 to 0.25 V of drive, and the others stopped with a time
+step too small at 0.35 to 0.44 V into 0 and 0.4 V. A failed point narrows
+its row, and the table spans it by interpolation.
 
-The model's time from an empty rail to power-good at tt is given in the
-following table (run M2, lower bounds as stated above).
+The model is set beside the rectifier rows of run S1 in the following
+table (``make compare``). The two share their state only at -10 dBm. The
+rect bench scales the preset of its gate rails with the source peak and
+the block runs with the drive (section 7.1), and the ratio of the bench's
+preset to the drive falls from 0.76 at tt and -10 dBm to 0.67 at ss_cold
+and -10 dBm, 0.55 at tt and -14 dBm and 0.52 at ss_cold and -14 dBm.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 22 16 22 20 20
+
+   * - Row
+     - Corner
+     - Transistors
+     - Model
+     - Difference
+   * - rect_m10
+     - tt
+     - 14.91 uA
+     - 14.68 uA
+     - 1.5 %
+   * - rect_m10
+     - ss_cold
+     - 12.58 uA
+     - 14.28 uA
+     - 13.5 %
+   * - rect_m10
+     - ff_hot
+     - 9.27 uA
+     - 9.27 uA
+     - 0.0 %
+   * - rect_m14
+     - tt
+     - 2.24 uA
+     - 3.31 uA
+     - 47.9 %
+   * - rect_m14
+     - ss_cold
+     - 0.49 uA
+     - 2.30 uA
+     - 372 %
+   * - rect_m14
+     - ff_hot
+     - 2.53 uA
+     - 2.23 uA
+     - 11.8 %
+   * - eff_0v8
+     - tt
+     - 13.6 %
+     - 13.7 %
+     - 0.5 %
+   * - eff_1v3
+     - tt
+     - 13.8 %
+     - 12.0 %
+     - 12.6 %
+   * - eff_1v3
+     - ff_hot
+     - 1.9 %
+     - 5.6 %
+     - 196 %
+
+At -14 dBm the difference is the preset. With the rect bench's preset
+scaled from the drive as the model scales it (run D1), the extracted core
+gave 3.20 uA at tt, 3.5% from the model at the same drive of 213 mV, and
+2.00 uA at ss_cold, where the bench's own preset gives 0.49 uA. Neither
+preset is shown to be the steady state (section 9). Into 1.3 V at tt the
+model's drive is 269.2 mV against 272.8 mV on transistors. A table with
+the model bench's finer drives at 1.3 V gave the same 9.29 uA, so the
+difference does not come from the interpolation. At ff_hot into 1.3 V the
+rect bench itself has not settled (run S1).
+
+The time from an empty rail to power-good is the integral of C dV over
+Iout(V) less the monitor's current, from 0 V to the rising threshold, plus
+the monitor's decision delay. Iout(V) comes from the tables at the input
+power, and the monitor's parameters come from run H2 at the same corner.
+The model's times are given in the following table (run M2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
 
    * - Storage
-     - -10 dBm
+     - tt, -10 dBm
+     - -14 dBm
+     - ss_cold, -10 dBm
+     - -14 dBm
+     - ff_hot, -10 dBm
      - -14 dBm
    * - 20 pF
      - 2.6 us
      - 6.6 us
-   * - 100 pF
-     - 7.5 us
-     - 27 us
+     - 2.9 us
+     - 10.7 us
+     - 2.5 us
+     - 6.0 us
    * - 1 nF
      - 62 us
      - 0.26 ms
-   * - 10 nF
-     - 0.61 ms
-     - 2.6 ms
+     - 74 us
+     - 0.47 ms
+     - 72 us
+     - 0.25 ms
    * - 100 nF
      - 6.1 ms
      - 26 ms
+     - 7.2 ms
+     - 47 ms
+     - 7.1 ms
+     - 25 ms
    * - 1 uF
      - 61 ms
      - 0.26 s
+     - 72 ms
+     - 0.47 s
+     - 71 ms
+     - 0.25 s
 
-The ss_cold and ff_hot tables were not completed (section 9), so the sweeps
-hold tt alone.
+These times assume that the gate rails sit at their preset at every rail
+voltage, which the transistors do not reach during a charge-up shorter
+than the rails' time constant of about 120 us, so the model's times are
+lower bounds. Three runs of the whole circuit on 20 pF at tt and -10 dBm
+show it. From every node at 0 V (run C1) the storage held 0.62 V after
+10 us. With the gate rails preset and the stack at 0 V (run C2) it held
+0.384 V after 2 us. From the preset for 0.8 V (run C2) it reached 1.018 V
+after 0.5 us and stalled at 1.066 V after 1.5 us, below the 1.100 V
+threshold, where the model gives 1.1 V after 0.40 us. The gate rails stay
+where they were preset while the stages rise with the storage. Whether the
+transistors meet the model for a charge-up long against 120 us was not
+run, and the check stands in the pending list.
 
 8. Inductor tool
 ================
@@ -808,8 +943,8 @@ which ``make check`` prints. They are listed in the following table.
    * - rect_m10, core_m10
      - 9.27 uA at ff_hot against 12 uA, after three recorded attempts
    * - rect_m14
-     - 0.49 uA at ss_cold against 1.0 uA, after three recorded attempts on
-       the schematic
+     - 0.49 uA at ss_cold against 1.0 uA, after three recorded attempts;
+       2.00 uA with the stack preset scaled from the drive (run D1)
    * - eff_0v8, eff_1v3
      - 10.6 % (ss_cold) and 1.9 % (ff_hot, unsettled) against 12 %
    * - rect_settled
@@ -828,14 +963,13 @@ which ``make check`` prints. They are listed in the following table.
    * - rect_rf_off_drain
      - the gate rails drain the storage for about 100 us after the RF stops
    * - rect_settling_proof
-     - the rect bench cannot prove a steady state at ff_hot into 1.3 V
+     - the rect bench cannot prove a steady state of its gate rails,
+       neither at ff_hot into 1.3 V nor at -14 dBm
    * - ci_time
-     - a whole CI run takes longer than the 30 minutes aimed at
+     - a whole CI run took 61 minutes against the 30 minutes aimed at
    * - charge_up_check
-     - the run from an empty rail (C1) did not reach power-good
-   * - threshold_spread_mean
-     - the mismatch samples' mean threshold lies 7.1 mV above nominal
-   * - model_sweep_corners
-     - the model's sweeps hold tt alone
+     - three runs of the whole circuit on 20 pF stayed below the
+       threshold where the model reached power-good (section 7.6)
    * - model_low_power
-     - the model reads high below -10 dBm and low into 1.3 V
+     - the model reads 12.0 % against 13.8 % into 1.3 V at tt, after three
+       recorded attempts

@@ -320,4 +320,58 @@ bench, it says so.
      - The ff_hot grid ran on two jobs beside other runs and stopped at
        the 90-minute limit of its bench after 94 of 100 runs.
      - The bench's limit raised to 300 minutes. The ss_cold and ff_hot
-       grids were not rerun, and the sweeps hold tt alone.
+       grids were rerun on four and three jobs with nothing else on those
+       cores. 10 and 11 of their 45 points failed, and the sweeps hold all
+       three corners.
+   * - model
+     - Into 1.3 V at tt and -10 dBm the model read 9.24 uA (12.0%) against
+       10.57 uA (13.8%) from the rect bench, with the stack preset 0.2037
+       against 0.200 V. A table at 1.3 V with the model bench's drives
+       0.2 to 0.35 V in 25 mV steps (hand run of the block decks, one job)
+       gave 9.29 uA, so the grid's spacing is not the cause. The model's
+       drive is 269.2 mV against 272.8 mV on the transistors, and at
+       272.8 mV the table gives 10.2 uA.
+     - Not fixed. The model's error into 1.3 V stays listed.
+   * - model
+     - The model read 3.31 uA at tt, -14 dBm and 1.0 V against 2.24 uA
+       from the rect bench. The bench presets the stack from the source
+       peak (0.126 V at -14 dBm), the block runs from the drive
+       (0.757 x 0.213 V = 0.162 V), and the two agree only at -10 dBm.
+       With the rect bench's preset set to 0.162 V, the extracted core gave
+       3.20 uA at a drive of 213.3 mV, against the model's 3.31 uA at
+       213.4 mV (`signoff sim` of rect with ``--at preset_vrf=0.1616``).
+     - The model is kept, and its low-power figures are given in its own
+       preset state. At ss_cold and -14 dBm the same change of preset
+       (0.126 to 0.184 V) moved the transistors from 0.49 to 2.00 uA, so
+       the rect bench's figure there depends on a preset whose steady
+       state is not proven.
+   * - rect
+     - A search for the steady gate-rail offsets at tt and -14 dBm (hand
+       runs of the rect deck on the extracted core, stage 5, 1200 RF
+       cycles from presets of 0.126 and 0.162 V) found every offset still
+       moving the same way from both presets between 300 and 600 ns: the
+       NMOS gate rail up by 1.6 and 0.8 mV, the PMOS gate rail down by 2.2
+       and 2.3 mV, the upper replica down by 2.3 and 6.7 mV and the lower
+       replica up by 4.3 and 8.6 mV. The drifts do not bracket a steady
+       state, and the ratios between the offsets change with the power.
+     - Not fixed. A steady state needs a run of several 120 us time
+       constants or a shooting method on the gate rails, and the rect
+       bench keeps its preset from the source peak.
+   * - chain_empty
+     - With the rectifier's gate rails preset at their offsets and every
+       stage at 0 V, the whole circuit at tt and -10 dBm held a 20 pF
+       storage at 0.384 V after 1 and after 2 us. The stages rise with the
+       storage while the gate rails, 120 us behind, stay where they were
+       preset.
+     - Not fixed, run stopped at 2 us. The check then started the storage,
+       the stack and the gate rails at their preset for 0.8 V.
+   * - chain_empty
+     - From the preset for 0.8 V the storage rose to 1.018 V in 0.5 us,
+       1.062 V in 1.0 us and 1.066 V in 1.5 us, and stalled below the
+       1.100 V threshold. The model, with its gate rails settled at every
+       rail voltage, gives 1.1 V in 0.40 us and power-good in 1.79 us from
+       there.
+     - Not fixed, run stopped at 1.5 us. The model's charge-up stands as a
+       lower bound, and the datasheet gives these runs beside it. Whether
+       the two meet for a charge-up long against the gate rails' time
+       constant was not run.

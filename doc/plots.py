@@ -54,7 +54,11 @@ def plot_power_sweep(path, out):
         pin = [number(row["pin_dbm"], path) for row in points]
         iout = [number(row["iout_ua"], path) for row in points]
         eff = [number(row["eff_pct"], path) for row in points]
-        left.semilogy(pin, [max(value, 1e-3) for value in iout], color=COLOURS[corner], label=corner)
+        # A negative current (reverse leakage at low power) has no place on
+        # the log axis, and the efficiency panel shows it
+        positive = [(power, value) for power, value in zip(pin, iout) if value > 0]
+        left.semilogy([power for power, _ in positive], [value for _, value in positive],
+                      color=COLOURS[corner], label=corner)
         right.plot(pin, eff, color=COLOURS[corner], label=corner)
     if not left.lines:
         raise PlotError(f"{path}: no point into 1.0 V")

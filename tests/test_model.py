@@ -363,3 +363,5 @@ def test_compare_refuses_a_row_it_cannot_read(tmp_path):
     values.write_text("row,where,value,unit,netlist\nvrise,tt,1.1,V,schematic\n")
     with pytest.raises(model.ModelError, match="holds none of"):
         model.compare(tmp_path, values, ["tt"])
+    with pytest.raises(model.ModelError, match="No such file"):
+        model.compare(tmp_path, tmp_path / "missing.csv", ["tt"])

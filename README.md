@@ -195,6 +195,7 @@ The other targets are listed in the following table.
 | `make power-sweep` | model output current and efficiency from -20 to 0 dBm into 0.8, 1.0 and 1.3 V           |
 | `make monitor`     | monitor parameters, threshold spread and chatter estimate at MONITOR_CORNER             |
 | `make charge-up`   | model time from an empty rail to power-good against storage capacitance                |
+| `make compare`     | the model beside the rectifier rows of the last sign-off run of aleth                   |
 | `make plots`       | writes the datasheet's curves into doc/                                                 |
 | `make chain-empty` | the whole circuit from an empty 20 pF rail at tt, many hours                            |
 
@@ -235,9 +236,10 @@ the first stage, with one run folder for each step.
 Only 5 ps stays within 0.5% of the finest step, so rect and chain keep it.
 A whole `bash .ci/run` on a fresh clone with an empty HOME took 41 minutes
 on 8 cores on 2026-12-25, with both configurations, 212 CPU minutes in all.
-That is over the 30 minutes aimed at. Its longest parts are the three chain
-runs and the fifteen rect runs on the extracted core, each of 1200 to 4000
-RF cycles at the 5 ps step. The chain's RF-on run takes about 17 minutes a
+With the model bench and its planted fault added, the project's CI run of
+2026-12-26 took 61 minutes (3640 s). Both are over the 30 minutes aimed at.
+The longest parts are the three chain runs and the fifteen rect runs on the
+extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The chain's RF-on run takes about 17 minutes a
 corner, and a rect run about 4 minutes.
 
 ## 5. Layout of the repository
