@@ -92,7 +92,10 @@ LONG_CYCLES  = 1280
 
 FIRST_CM_RATIO = complex(0.04, -0.18)
 
-BENCH_AMPS = [0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35]
+# The bench's drives bracket the operating point at tt (0.264 V), and the
+# mirror column comes from the core's symmetry as in the grid, to keep the
+# row's block runs to four.
+BENCH_AMPS = [0.225, 0.25, 0.275, 0.3]
 GRID_VOLTS = [0.0, 0.4, 0.8, 1.0, 1.3]
 GRID_AMPS  = [0.10, 0.13, 0.16, 0.19, 0.22, 0.25, 0.29, 0.35, 0.44]
 
@@ -693,7 +696,7 @@ def bench():
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
         rect = pool.submit(run_deck, pathlib.Path(setting["dir"]) / "rect",
                            rect_deck(setting["header"], setting["netlist"]), RECT_FIGURES)
-        points = characterise([SIM_VOUT], BENCH_AMPS, setting, pool, False)
+        points = characterise([SIM_VOUT], BENCH_AMPS, setting, pool, True)
         concurrent.futures.wait([rect])
     table = RectifierTable(points, setting["corner"], setting["cap"])
     table.save(pathlib.Path(setting["dir"]) / "rect_table.json")

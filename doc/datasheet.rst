@@ -173,6 +173,9 @@ voltage given, not at the corner supply.
        model_grid --corner C`` at ss_cold and ff_hot on 2026-12-26), then
        ``make power-sweep``, ``make charge-up`` and ``make compare``
        against the rectifier rows of S1. Model figures.
+   * - M3
+     - ``signoff sim signoff/aleth.toml model --corner tt`` on 2026-12-26
+       with the bench's four drives, on the netlists of this release.
    * - H3
      - ``signoff sim signoff/aleth.toml ramp_slow --corner tt --samples 30
        --seed 2``, a second draw of 30 mismatch samples, schematic.
@@ -501,9 +504,10 @@ along V, and a point outside them is an error. The model then gives
 -------------
 
 The command bench ``model`` of signoff/aleth.toml runs the block
-simulations at V = 1.0 V and five drives around the operating point, and the
-rect bench at -10 dBm into 1.0 V on the same netlist. Its figures at tt are
-given in the following table.
+simulations at V = 1.0 V and four drives from 0.225 to 0.3 V around the
+operating point, with the second admittance column from the core's mirror
+symmetry as in the sweeps, and the rect bench at -10 dBm into 1.0 V on the
+same netlist. Its figures at tt are given in the following table (run M3).
 
 .. list-table::
    :header-rows: 1
@@ -514,31 +518,33 @@ given in the following table.
      - Transistors
      - Difference
    * - Output current into 1.0 V at -10 dBm
-     - 14.78 uA
+     - 14.73 uA
      - 14.91 uA
-     - 0.85 %
+     - 1.2 %
    * - Differential drive, peak
-     - 264.3 mV
+     - 264.2 mV
      - 264.3 mV
      - 0.0 %
    * - Common mode, peak
-     - 47.4 mV
+     - 47.6 mV
      - 47.9 mV
-     - -1.2 %
+     - -0.6 %
    * - RF power into the core
-     - 37.0 uW
+     - 37.1 uW
      - 36.0 uW
-     - 2.9 %
+     - 3.0 %
    * - Efficiency
-     - 14.78 %
+     - 14.73 %
      - 14.91 %
-     - 0.85 %
+     - 1.2 %
 
-The row model_iout holds the error of the output current below 10% at tt
-(run M1). At the operating point the core loads the match with 973 uS and
-827 fF differentially. The planted fault match_ca_short gives the
-transistors 4.14 uA while the model keeps the designed match, so the row
-fails under it.
+The row model_iout holds the error of the output current below 10% at tt.
+At the operating point the core loads the match with 951 uS and 826 fF
+differentially. The bench first ran seven drives from 0.2 to 0.35 V with
+both columns simulated (run M1), which gave an error of 0.85% in 14.5
+minutes and 53 CPU minutes. The four drives take 7.4 minutes and 20 CPU
+minutes. The planted fault match_ca_short gives the transistors 4.14 uA
+while the model keeps the designed match, so the row fails under it.
 
 7.4 Threshold spread
 --------------------

@@ -353,7 +353,11 @@ bench, it says so.
        NMOS gate rail up by 1.6 and 0.8 mV, the PMOS gate rail down by 2.2
        and 2.3 mV, the upper replica down by 2.3 and 6.7 mV and the lower
        replica up by 4.3 and 8.6 mV. The drifts do not bracket a steady
-       state, and the ratios between the offsets change with the power.
+       state, and the ratios between the offsets change with the power. At
+       ss_cold, from presets of 0.126 and 0.184 V, the NMOS and PMOS gate
+       rails moved by less than 0.4 mV over the same 300 ns, against
+       offsets 70 mV apart, so a run of this length cannot tell which
+       preset lies nearer the steady state.
      - Not fixed. A steady state needs a run of several 120 us time
        constants or a shooting method on the gate rails, and the rect
        bench keeps its preset from the source peak.

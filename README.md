@@ -57,10 +57,11 @@ The specification's rows are given first, with the figure of each corner.
 | chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.402 us         | 1.453 us         | 1.537 us         | extracted | chain      |
 | chain_pg                     | as above                          | <= 2 us        | 1.121 us         | 1.132 us         | 1.264 us         | extracted | chain      |
 | chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | 0.85 % (1)       |                  |                  | extracted | model      |
+| model_iout                   | model against transistors         | <= 10 %        | 1.21 % (1)       |                  |                  | extracted | model      |
 
-(1) From the same kind of run on a fresh clone on 2026-12-26, which
-repeated every other rectifier and monitor figure above exactly.
+(1) From `signoff sim signoff/aleth.toml model --corner tt` on 2026-12-26,
+with the bench's four drives. Its transistor run gave the rect_m10 figure
+above exactly.
 
 In the chain the rectifier is the extracted core and the monitor is the
 schematic. The drawn core also passes its own configuration,
@@ -239,7 +240,11 @@ on 8 cores on 2026-12-25, with both configurations, 212 CPU minutes in all.
 With the model bench and its planted fault added, the project's CI run of
 2026-12-26 took 61 minutes (3640 s). Both are over the 30 minutes aimed at.
 The longest parts are the three chain runs and the fifteen rect runs on the
-extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The chain's RF-on run takes about 17 minutes a
+extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The
+model bench was then cut from seven drives with both admittance columns
+simulated to four drives with the mirror column from the core's symmetry,
+which took its run, and the run of its planted fault, from 14.5 to 7.4
+minutes on four jobs (model_iout 0.85% before, 1.21% after). The chain's RF-on run takes about 17 minutes a
 corner, and a rect run about 4 minutes.
 
 ## 5. Layout of the repository
