@@ -133,7 +133,9 @@ The findings and their coverage are listed in the following table.
        reads.
      - major
      - The model error is the absolute relative error.
-     - The model bench, not built yet.
+     - The command bench model prints iout_err_pct as the absolute
+       relative error, row model_iout. tests/test_model.py fails a model
+       that reads 15% low and one that reads 15% high.
 
 2. Review of the first circuit
 ==============================
