@@ -929,13 +929,15 @@ def sim_rows(values_csv):
 
 def compare(directory, values_csv, corners):
     """The model's figure beside each compared row of the sign-off. The two
-    share the rect bench's stack preset only at -10 dBm: the bench scales its
-    preset with the source peak, the block runs with the drive."""
+    share the rect bench's stack preset only near tt, -10 dBm and 1.0 V: the
+    bench scales its preset with the source peak, the block runs with the
+    drive."""
     directory = pathlib.Path(directory)
     tables = tables_under(directory, corners)
-    rows = []
+    rows, elsewhere = [], 0
     for row, corner, pin_dbm, vout, sim in sim_rows(values_csv):
         if corner not in tables:
+            elsewhere += 1
             continue
         table = tables[corner][1]
         try:
@@ -954,6 +956,8 @@ def compare(directory, values_csv, corners):
     print(f"{'row':10} {'corner':8} {'pin_dbm':>8} {'vout_v':>7} {'transistors':>12} {'model':>10} {'error_pct':>10}")
     for row, corner, pin_dbm, vout, sim, value, error in rows:
         print(f"{row:10} {corner:8} {pin_dbm:8.1f} {vout:7.2f} {sim:>12} {value:>10} {error:>10}")
+    if elsewhere:
+        print(f"{elsewhere} rows at corners other than {', '.join(corners)} left out")
     return sum(row[5] == "failed" for row in rows)
 
 

@@ -190,8 +190,9 @@ voltage given, not at the corner supply.
    * - C2
      - ``signoff sim signoff/aleth.toml chain_empty --corner tt --at
        gates=1``, the same run with the rectifier's gate rails preset,
-       from 0 V (stopped after 2 us) and with ``--at vstart=0.8`` from
-       0.8 V (stopped after 1.5 us).
+       from 0 V (stopped after 2 us, in the bench's earlier form that
+       started without an operating point) and with ``--at vstart=0.8``
+       from 0.8 V (stopped after 1.5 us).
 
 Minimum and maximum are taken over the three corners and typical is tt.
 Where a figure misses its limit it is marked *unmet* and is listed in
