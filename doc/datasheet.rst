@@ -966,7 +966,9 @@ which ``make check`` prints. They are listed in the following table.
    * - storage_clamp
      - the shunt clamp of the storage rail is not built
    * - vref_supply_slope
-     - the reference moves 28.6 mV from 0.8 to 1.3 V at tt
+     - the reference moves 28.6 mV from 0.8 to 1.3 V at tt, after three
+       recorded attempts; biased cascodes cut it to 2.9 mV but left vref
+       46 mV low
    * - rect_rf_off_drain
      - the gate rails drain the storage for about 100 us after the RF stops
    * - rect_settling_proof

@@ -379,3 +379,33 @@ bench, it says so.
        lower bound, and the datasheet gives these runs beside it. Whether
        the two meet for a charge-up long against the gate rails' time
        constant was not run.
+   * - vref
+     - With the drains of one device group held at a fixed rail in turn
+       (hand runs of ref_dc at tt, an ideal source holding the drains as a
+       diagnosis only), the followers MF1 to MF3 carry
+       18.9 mV of the 28.6 mV supply slope and the drain of M4 (pg)
+       8.9 mV, which raises the core current by 25% over the rail range.
+       The PMOS copies and mirror drains carry less than 0.5 mV.
+     - The attempts below aim at these two.
+   * - vref
+     - Followers four times longer (32u/16u, 32 fingers) and M3 and M4 at
+       twice their length cut the slope only to 25.1 mV and raised vref by
+       63 mV. Each stage still rises 6.8 mV, so the drain effect does not
+       come from a short channel.
+     - Rejected.
+   * - vref
+     - Cascodes on the follower drains, biased from a half-unit PMOS copy
+       into a dense diode on s3, and a cascode on M4's drain gated from
+       node a, cut the slope to 2.9 mV at tt, 1.4 mV at ss_cold and 6.0 mV
+       at ff_hot (0.8 to 1.3 V), and the reference still started on 10 us
+       and 1 ms ramps. But vref fell by 46 mV to 416 mV at tt and 398 mV at
+       ff_hot, below the 438.7 mV minimum of vref_corner, and MF3 keeps only
+       88 mV of drain-source voltage at ff_hot and 0.8 V.
+     - Not taken. The stage densities must be resized to re-centre vref,
+       and MF3 needs more headroom at ff_hot, before the divider is
+       retrimmed.
+   * - vref
+     - Self-cascoded followers and M4 (an upper device 32 times sparser
+       on the same gate) cut the slope only to 23.1 mV, because the short
+       upper devices pass their drain effect down, and vref fell by 51 mV.
+     - Rejected.

@@ -156,8 +156,10 @@ the extracted core, the others from the schematic.
 | cross_rect_leak | held 1.3 V, RF off              | <= 50 nA       | 0.73 nA  | 3.14 nA  | 2.49 nA          | 2.02 nA          |
 
 The reference leaves its 5% window at the ends of the rail range in four
-of eight cases, through its supply slope of 57 mV/V at tt, which the
-follower cascodes that are still pending would remove. Before the divider
+of eight cases, through its supply slope of 57 mV/V at tt. Biased cascodes
+on the followers and on M4 cut the slope to a tenth in hand runs, but left
+vref 46 mV low, so they wait for the stage densities to be resized
+(doc/failures.rst). Before the divider
 was retrimmed to centre the rising threshold at 1.10 V, one of 30 samples
 at ss_hot rose to 1.2203 V.
 
