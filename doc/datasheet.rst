@@ -970,7 +970,9 @@ which ``make check`` prints. They are listed in the following table.
        recorded attempts; biased cascodes cut it to 2.9 mV but left vref
        46 mV low
    * - rect_rf_off_drain
-     - the gate rails drain the storage for about 100 us after the RF stops
+     - the gate rails drain the storage for about 100 us after the RF
+       stops, after three recorded attempts at a fixed bleed, each of
+       which cost output at ss_cold and -14 dBm
    * - rect_settling_proof
      - the rect bench cannot prove a steady state of its gate rails,
        neither at ff_hot into 1.3 V nor at -14 dBm

@@ -409,3 +409,17 @@ bench, it says so.
        on the same gate) cut the slope only to 23.1 mV, because the short
        upper devices pass their drain effect down, and vref fell by 51 mV.
      - Rejected.
+   * - rect_core
+     - A bleed of kit rhigh from each stage's nbias to its low rail and
+       from each pbias to its high rail, in all nine stages, was tried at
+       1.2, 5 and 20 Mohm (27 C) on a copy of the extracted core (hand
+       runs, the resistors not drawn). With the RF stopped after 400 RF
+       cycles into a held 1.3 V at ff_hot, the reverse current 1 us later
+       was 0.28, 3.5 and 10.8 uA against 13.1 uA without a bleed. At
+       ss_cold, -14 dBm and 1.0 V the output fell from 0.487 uA to
+       -0.032, 0.260 (still falling) and 0.400 uA. At ff_hot, -10 dBm and
+       1.0 V it read 11.7, 12.4 and 9.3 uA against 9.27 uA, which more
+       likely shows a faster settling from the preset than a gain.
+     - Not taken. No fixed bleed clears the gate rails within 1 us and
+       keeps the output at ss_cold and -14 dBm. A bleed switched on only
+       when the RF stops was not tried.
