@@ -977,7 +977,7 @@ which ``make check`` prints. They are listed in the following table.
      - the rect bench cannot prove a steady state of its gate rails,
        neither at ff_hot into 1.3 V nor at -14 dBm
    * - ci_time
-     - a whole CI run took 61 minutes against the 30 minutes aimed at
+     - a whole CI run took 52 minutes against the 30 minutes aimed at
    * - charge_up_check
      - three runs of the whole circuit on 20 pF stayed below the
        threshold where the model reached power-good (section 7.6)

@@ -246,7 +246,9 @@ extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The
 model bench was then cut from seven drives with both admittance columns
 simulated to four drives with the mirror column from the core's symmetry,
 which took its run, and the run of its planted fault, from 14.5 to 7.4
-minutes on four jobs (model_iout 0.85% before, 1.21% after). The chain's RF-on run takes about 17 minutes a
+minutes on four jobs (model_iout 0.85% before, 1.21% after). A whole `bash .ci/run`
+on a fresh clone with an empty HOME then took 52 minutes on 8 cores on
+2026-12-26, of which 8 minutes were the two planted faults. The chain's RF-on run takes about 17 minutes a
 corner, and a rect run about 4 minutes.
 
 ## 5. Layout of the repository
