@@ -948,14 +948,20 @@ which ``make check`` prints. They are listed in the following table.
    * - Item
      - State
    * - rect_m10, core_m10
-     - 9.27 uA at ff_hot against 12 uA, after three recorded attempts
+     - 9.27 uA at ff_hot against 12 uA, after three recorded attempts;
+       11.98 uA with eight stages in a hand run
    * - rect_m14
      - 0.49 uA at ss_cold against 1.0 uA, after three recorded attempts;
        2.00 uA with the stack preset scaled from the drive (run D1)
-   * - eff_0v8, eff_1v3
-     - 10.6 % (ss_cold) and 1.9 % (ff_hot, unsettled) against 12 %
+   * - eff_0v8
+     - 10.6 % at ss_cold against 12 %; a core of eight stages gave 13.1 %
+       in hand runs, which needs the core redrawn
+   * - eff_1v3
+     - 1.9 % at ff_hot against 12 %, unsettled; 7.8 % after 3600 RF
+       cycles
    * - rect_settled
-     - input and output currents differ by up to 2.95 % at -14 dBm
+     - input and output currents differ by up to 2.95 % at -14 dBm, after
+       three recorded attempts
    * - rect_core LVS
      - the sign-off tool cannot read the isolbox in the schematic; the
        extracted netlist matches the schematic and a test compares the
@@ -977,7 +983,8 @@ which ``make check`` prints. They are listed in the following table.
      - the rect bench cannot prove a steady state of its gate rails,
        neither at ff_hot into 1.3 V nor at -14 dBm
    * - ci_time
-     - a whole CI run took 52 minutes against the 30 minutes aimed at
+     - a whole CI run took 52 minutes against the 30 minutes aimed at,
+       after three recorded attempts
    * - charge_up_check
      - three runs of the whole circuit on 20 pF stayed below the
        threshold where the model reached power-good (section 7.6)

@@ -423,3 +423,42 @@ bench, it says so.
      - Not taken. No fixed bleed clears the gate rails within 1 us and
        keeps the output at ss_cold and -14 dBm. A bleed switched on only
        when the RF stops was not tried.
+   * - rect_core
+     - Into 0.8 V at -10 dBm the nine-stage extracted core gives 10.6% at
+       ss_cold and 11.0% at ff_hot against the 12% of eff_0v8. Hand runs
+       of the rect decks on a copy of the extracted core with its top
+       stages and their parasitics removed, the output taken from the last
+       stage kept and the match unchanged, gave 11.8% and 12.5% with seven
+       stages and 13.1% and 13.8% with eight. Eight stages also raised
+       every -10 dBm figure: 17.05, 15.19 and 11.98 uA into 1.0 V (tt,
+       ss_cold, ff_hot, against 14.91, 12.58 and 9.27 uA), 16.0% into
+       0.8 V and 14.7% into 1.3 V at tt, and 16.1% into 1.3 V at ss_cold.
+       At -14 dBm it gave 2.60, 0.72 and 2.62 uA, and at -16 dBm at ff_hot
+       0.38 uA against 0.57 uA. At ff_hot into 1.3 V it read 3.2% and was
+       still rising.
+     - Not taken here, because the core is drawn. Eight stages, with the
+       drawing, the stack preset and the match re-solved for it, are the
+       next step for eff_0v8 and rect_m10.
+   * - rect
+     - At ff_hot, -10 dBm and 1.3 V the rect bench reads 1.9% after 1200
+       RF cycles with the output still rising 7% in its last window. A
+       hand run of the same deck for 3600 RF cycles read 5.98 uA (7.8%),
+       settled within 0.64%, with the input and output currents 0.89%
+       apart.
+     - The row eff_1v3 stays unmet at ff_hot, and its figure in CI is an
+       unsettled low bound.
+   * - rect
+     - At -14 dBm the input and output currents of the rect bench differ
+       by -2.40, -1.63 and -2.95% at tt, ss_cold and ff_hot after 1200 RF
+       cycles. Hand runs for 2400 RF cycles gave -1.26, -2.35 and -1.70%
+       (2.22, 0.490 and 2.60 uA). With the stack preset scaled from the
+       drive (run D1) they were -1.98% at tt and -0.67% at ss_cold, and
+       with eight stages -2.06, -2.60 and -2.64%.
+     - Not fixed. rect_settled stays unmet at -14 dBm.
+   * - chain
+     - The chain's RF-on run at tt with a 10 ps step instead of 5 ps took
+       13.6 minutes against 26.3 minutes in the CI run beside other jobs,
+       and moved power-good from 1.121 to 1.128 us (+0.63%) and the
+       closing from 1.402 to 1.410 us (+0.55%), outside the 0.5% that the
+       step study allows.
+     - Rejected. The chain keeps 5 ps.

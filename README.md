@@ -248,7 +248,9 @@ simulated to four drives with the mirror column from the core's symmetry,
 which took its run, and the run of its planted fault, from 14.5 to 7.4
 minutes on four jobs (model_iout 0.85% before, 1.21% after). A whole `bash .ci/run`
 on a fresh clone with an empty HOME then took 52 minutes on 8 cores on
-2026-12-26, of which 8 minutes were the two planted faults. The chain's RF-on run takes about 17 minutes a
+2026-12-26, of which 8 minutes were the two planted faults. A chain run at
+tt with a 10 ps step took 13.6 instead of 26.3 minutes but moved
+power-good by 0.63%, outside the 0.5% above, so the chain keeps 5 ps. The chain's RF-on run takes about 17 minutes a
 corner, and a rect run about 4 minutes.
 
 ## 5. Layout of the repository
