@@ -957,8 +957,8 @@ which ``make check`` prints. They are listed in the following table.
      - 10.6 % at ss_cold against 12 %; a core of eight stages gave 13.1 %
        in hand runs, which needs the core redrawn
    * - eff_1v3
-     - 1.9 % at ff_hot against 12 %, unsettled; 7.8 % after 3600 RF
-       cycles
+     - 1.9 % at ff_hot against 12 %, unsettled; after three recorded
+       attempts at most 8.96 % after 3600 RF cycles
    * - rect_settled
      - input and output currents differ by up to 2.95 % at -14 dBm, after
        three recorded attempts

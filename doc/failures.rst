@@ -444,7 +444,10 @@ bench, it says so.
        RF cycles with the output still rising 7% in its last window. A
        hand run of the same deck for 3600 RF cycles read 5.98 uA (7.8%),
        settled within 0.64%, with the input and output currents 0.89%
-       apart.
+       apart. For 3600 RF cycles a core of eight stages (as above) read
+       8.3%, and the nine-stage core with its stack preset scaled from the
+       drive (0.182 V instead of 0.200 V) read 8.96%, with the two
+       currents 0.09% apart.
      - The row eff_1v3 stays unmet at ff_hot, and its figure in CI is an
        unsettled low bound.
    * - rect
