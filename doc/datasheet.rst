@@ -491,7 +491,7 @@ two.
 
 At an input power P the source peak is Vs = sqrt(8 R P) with R = 50 ohm.
 The match is solved by nodal analysis over rf_in, rfp and rfn, with Y(A, V)
-added at rfp and rfn, and the drive is the root of |vp - vn| = A. The tables
+added at rfp and rfn, and the drive is the root of ``|vp - vn| = A``. The tables
 are interpolated by piecewise cubic Hermite polynomials along A and then
 along V, and a point outside them is an error. The model then gives
 
