@@ -242,16 +242,19 @@ on 8 cores on 2026-12-25, with both configurations, 212 CPU minutes in all.
 With the model bench and its planted fault added, the project's CI run of
 2026-12-26 took 61 minutes (3640 s). Both are over the 30 minutes aimed at.
 The longest parts are the three chain runs and the fifteen rect runs on the
-extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The
-model bench was then cut from seven drives with both admittance columns
-simulated to four drives with the mirror column from the core's symmetry,
-which took its run, and the run of its planted fault, from 14.5 to 7.4
-minutes on four jobs (model_iout 0.85% before, 1.21% after). A whole `bash .ci/run`
-on a fresh clone with an empty HOME then took 52 minutes on 8 cores on
-2026-12-26, of which 8 minutes were the two planted faults. A chain run at
-tt with a 10 ps step took 13.6 instead of 26.3 minutes but moved
-power-good by 0.63%, outside the 0.5% above, so the chain keeps 5 ps. The chain's RF-on run takes about 17 minutes a
-corner, and a rect run about 4 minutes.
+extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The chain's
+RF-on run takes about 17 minutes a corner, and a rect run about 4 minutes.
+
+The model bench was then cut from seven drives with both admittance columns
+simulated to four drives with the mirror column from the core's symmetry.
+Its `signoff sim` run at tt fell from 14.5 to 7.4 minutes on four jobs
+(model_iout 0.85% before, 1.21% after). A whole `bash .ci/run` on a fresh
+clone with an empty HOME then took 52 minutes on 8 cores on 2026-12-26, and
+its two planted faults 483 s, against 826 s in a fresh-clone run before
+the cut. A hand run of that CI
+run's chain deck at tt with a 10 ps step took 13.6 minutes, against
+26.3 minutes for the CI's own run at 5 ps, both beside other jobs. It moved
+power-good by 0.63%, outside the 0.5% above, so the chain keeps 5 ps.
 
 ## 5. Layout of the repository
 
