@@ -250,11 +250,11 @@ simulated to four drives with the mirror column from the core's symmetry.
 Its `signoff sim` run at tt fell from 14.5 to 7.4 minutes on four jobs
 (model_iout 0.85% before, 1.21% after). A whole `bash .ci/run` on a fresh
 clone with an empty HOME then took 52 minutes on 8 cores on 2026-12-26, and
-its two planted faults 483 s, against 826 s in a fresh-clone run before
-the cut. A hand run of that CI
-run's chain deck at tt with a 10 ps step took 13.6 minutes, against
-26.3 minutes for the CI's own run at 5 ps, both beside other jobs. It moved
-power-good by 0.63%, outside the 0.5% above, so the chain keeps 5 ps.
+its two planted faults 483 s, against 826 s in a fresh-clone run before the
+cut. A hand run of that CI run's chain deck at tt with a 10 ps step took
+13.6 minutes, against 26.3 minutes for the CI's own run at 5 ps, both
+beside other jobs. It moved power-good by 0.63%, outside the 0.5% above, so
+the chain keeps 5 ps.
 
 ## 5. Layout of the repository
 
