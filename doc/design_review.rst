@@ -388,7 +388,12 @@ failures. Its findings RR17 to RR21 are listed in the following table.
      - Confirmed on the schematic: static offsets of 1.5 and 2 stage
        voltages gave at most 9.05 uA at tt and 3.85 uA at ss_cold, both
        at -10 dBm. Offsets restored from the drive collapse when the RF
-       stops but gave at most 6.69 uA at tt. No structure is chosen yet.
+       stops but gave at most 6.69 uA at tt. Later settled runs showed
+       that an offset set by a diode of the main device's type at a fixed
+       current serves all three corners with one setting, and that a PMOS
+       blocker between the stack and the output stops the drain once the
+       RF stops whatever the offset (section 6). The supply of the diode
+       currents is not solved, so no structure is built yet.
      - doc/failures.rst; rows rect_m14 and rect_leak.
    * - RR18
      - A clamp that waits for the reference cannot act at 0 dBm, where
@@ -408,7 +413,11 @@ failures. Its findings RR17 to RR21 are listed in the following table.
        where seven stages gave 11.8% against 12%.
      - major
      - Not done. Seven, eight and nine stages were run only at tt with
-       the stages tried, 7.94, 8.42 and 7.95 uA.
+       the stages tried, 7.94, 8.42 and 7.95 uA. With offsets that follow
+       the threshold, balanced drive of 0.09 V a line at ss_cold into
+       1.0 V gave 0.34 uA with eight stages, 5.11 uA with ten and
+       9.75 uA with twelve, so the count is to be chosen above eight with
+       the stages scaled to the spiral's tuning range.
      - Row eff_0v8, pending.
    * - RR21
      - A bias taken from a neighbouring stage has no neighbour at the ends
@@ -416,5 +425,176 @@ failures. Its findings RR17 to RR21 are listed in the following table.
      - major
      - In the stages tried, end cells restored the missing nodes above
        the top stage and below the bottom one from the lines. None of
-       them is in the product.
+       them is in the product. A bias that follows the threshold needs
+       about 0.5 V beyond both ends of the stack at 0.8 V, which the two
+       prototypes of section 6 took from small pumps beyond the ends.
+       Both had more than one operating point.
      - doc/failures.rst.
+
+6. Review of the proposed stage bias
+====================================
+
+The replica-fed gate rails are to be replaced by rails that follow the
+threshold, with a blocker that stops the drain once the RF stops. The
+proposal rests on hand runs of the schematic made on 2026-12-26 with a
+balanced-drive copy of the rect deck (each line driven through 1 ohm,
+output held, 400 or 800 RF cycles) and a copy of the rect_leak transient
+with the same drive. They are recorded in doc/failures.rst. Its parts are
+the following.
+
+* Each gate rail is set by a diode-connected device of the main device's
+  type at a fixed current, so that the offset follows the threshold of the
+  corner. With ideal currents one setting gave 22.8, 19.2 and 14.8 uA into
+  1.0 V at ss_cold, tt and ff_hot with 0.13 V a line, and no reversal into
+  0.8 or 1.3 V, where every fixed share of the stage voltage failed at one
+  end of the storage range. With 0.09 V a line the same setting drove
+  eight stages backwards at ss_cold (RR25).
+* The diode currents come from a pair of current mirrors supplied from
+  beyond both ends of the stack, because a rail that follows the
+  threshold sits about 0.35 V above its stage's low rail (NMOS) or 0.45 V
+  below its high rail (PMOS), and eight stages hold 0.1 to 0.16 V each.
+* A PMOS blocker between the top of the stack and the output, whose gate
+  is pulled below ground by the RF and up to the output without it.
+* Ten to twelve stages instead of eight, scaled to the spiral's tuning
+  range, because eight stages give too little at 0.09 V a line.
+
+The operating points and time constants of the prototypes are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Point
+     - Figure
+     - Source
+   * - ss_cold, 0.09 V a line (-14 dBm), 1.0 V, RF on, ideal rail
+       currents
+     - 0.34 uA with 8 stages, 5.11 uA with 10, 9.75 uA with 12
+     - Schematic, hand runs
+   * - Same point, 8 stages, mirrors supplied by pumps beyond the ends
+     - -0.21 to 0.29 uA from four presets, still drifting after 800 RF
+       cycles
+     - Schematic, hand runs
+   * - tt, 0.13 V a line, 1.0 V, RF on, 10 stages with end tiles
+     - 12.6 to 12.8 uA from two presets, 0.53 and 1.41 uA from two others
+     - Schematic, hand runs
+   * - ff_hot, 1.3 V, 5 us after the RF stops, 10/0.28 um blocker with
+       1.9 Mohm of pull-up
+     - 2.88 nA (14.8 nA after 1 us)
+     - Schematic, hand run of the transient
+   * - Slowest time constant with the RF on
+     - About 1 us for 28 nA a rail (C n Vt / I with 0.8 pF of gate
+       couplers a rail)
+     - Hand analysis
+   * - Slowest time constant after the RF stops
+     - Blocker gate 42 mV below the output 1 us after the RF stops at
+       tt
+     - Schematic, hand run of the transient
+
+The proposal and the prototype netlists were then read by a reviewer who
+had taken no part in them, who ran 16 simulations of the prototype of
+eight stages with its end pumps and blocker on the schematic (balanced
+drive, tt, ss_cold and ff_hot, one variant with the supplies beyond the
+ends held by ideal sources as a diagnosis). Its findings RR22 to RR29 are
+listed in the following table. None is fixed, because the structure is
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RR22
+     - The pumps beyond the ends cannot hold their outputs with the RF
+       on. At ss_cold, -14 dBm and 1.0 V the supply below ground rose
+       from -0.25 V to -0.044 V in 1 us and +0.042 V in 3 us, the
+       reference fell from 47 to 5.9 nA and the output from 1.12 uA at
+       0.1 us to 0.016 uA at 3 us. The same collapse came at -10 dBm
+       (tt 13.0 to 1.72 uA in 3 us). The pump switches take their gate
+       DC from stage rails referred to the ends of the stack, so in their
+       off phase they see up to 0.49 V of drive and conduct backwards,
+       and the clamp below ground is gated from the bottom stage's PMOS
+       rail, which that supply feeds. With both supplies held by ideal
+       sources, ss_cold into 0.8 V gave 28.2 uA, settled within 0.2 us.
+     - blocking
+     - Not fixed. Pump cells whose switches are biased from their own
+       terminals, sized for 0.3 to 0.9 uA of rail load, are proposed.
+     - Prototype runs of the review.
+   * - RR23
+     - The rails at the ends get no current. At ss_cold, 0.8 V and
+       -10 dBm the PMOS rails of stages 1 to 6 carried -0.01 to 0.94 nA
+       after 1 us, stage 1 held 5 mV and the output fell from 16.5 to
+       6.3 uA, against 30.4 to 34.4 uA with ideal rails. At ff_hot and
+       1.3 V the bottom PMOS rail carried 2.2 nA and the top NMOS rail
+       had 62 mV of headroom.
+     - blocking
+     - Not fixed, with RR22. No other fix is obvious.
+     - Prototype runs of the review; row eff_0v8.
+   * - RR24
+     - From an empty storage (every node at 0 V, 5 pF, RF on) the bias
+       never comes up: -0.13 and -0.37 mV after 4 us at ss_cold, 16 mV
+       after 2 us at tt, 0.257 V and falling at ff_hot. The reference
+       needs about 1 V between the two supplies, and the unbiased stack
+       reaches at most 0.26 V.
+     - blocking
+     - Not fixed. A start-up bias that does not depend on the pumps, for
+       example a default offset from stack taps, is to be tried.
+     - ``make chain-empty`` once the stage is built; pending item
+       charge_up_check.
+   * - RR25
+     - The rail current that serves -10 dBm drives the core backwards at
+       -14 dBm. At ss_cold, 0.09 V a line and 1.0 V, ideal rails of 1000
+       and 300 nA gave -3.31 uA and 100 and 30 nA gave +0.94 uA, still
+       rising. The mirrors' reference follows the voltage between the two
+       supplies, so the offsets would rise once RR22 is fixed.
+     - major
+     - Not fixed. The rail current is to be set at -14 dBm first and
+       checked at -10 dBm, with a reference that does not follow the
+       supplies.
+     - Row rect_m14 at ss_cold.
+   * - RR26
+     - With the RF off the isolated stack moves only on leakage for more
+       than 10 us. At ff_hot and 1.3 V, 10 us after the RF stopped, the
+       top of the stack was at 0.927 V and falling 7.8 mV/us and the
+       supply below ground at +0.496 V and rising. The drain itself was
+       12.1 uA after 20 to 40 ns, 0.993 uA after 1 us, 48.6 nA after
+       2 us and 5.32 nA after 5 us, mostly through the blocker.
+     - major
+     - Not fixed. A defined DC path for the isolated stack would cost
+       output current with the RF on.
+     - Row rect_leak.
+   * - RR27
+     - The blocker's gate pull-up is slow and draws current with the RF
+       on. With the 20/0.28 um blocker and 5.4 Mohm of pull-up (at 27 C)
+       the gate reached 0.918 V 1 us after the RF stopped at ff_hot, a
+       time constant of about 0.7 us, and about twice that is expected at
+       ss_cold from the resistor's corner (not run). With the RF on it draws
+       121 nA at ss_cold and 1.0 V, 12% of rect_m14, and 289 nA at ff_hot
+       and 1.3 V.
+     - major
+     - Not fixed. A pull-up switched by the RF, or a smaller blocker, is
+       proposed.
+     - Rows rect_leak and rect_m14.
+   * - RR28
+     - The slowest time constant with the RF on is not bounded near 1 us.
+       By hand, a mid-stack rail has about 0.95 us at ss_cold (29.5 nA)
+       and 0.64 us at ff_hot (55 nA), but the starved rails have 16 to
+       88 us or none. No RF-on run settled within 2 to 3 us, while with
+       the supplies held the rails settled within 0.2 us.
+     - major
+     - Not fixed, with RR22 and RR23.
+     - Row rect_settled and item rect_settling_proof.
+   * - RR29
+     - The mirror outputs differ from the reference by up to 7.7 times
+       (9.9 nA against 76.6 nA in one rail at ss_cold and -10 dBm), and
+       at ff_hot and 1.3 V the rails draw 0.91 uA in all against the
+       0.45 uA budgeted.
+     - minor
+     - Not fixed. The cause is not isolated. Mirrors with matched drain
+       voltages are proposed, to be checked once RR22 is fixed.
+     - Prototype runs of the review.

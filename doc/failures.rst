@@ -589,8 +589,105 @@ bench, it says so.
        line, but at ff_hot 12.78 uA and falling (0.25 and 0.45 V, 19%). At
        ff_hot into 1.3 V the pair of 0.25 and 0.35 V gave only 2.75 uA,
        and every larger pair reversed the output (down to -13.39 uA).
-     - No fix yet. The PMOS wants about 0.55 V at ss_cold, 0.45 to 0.55 V
-       at tt, 0.35 V at ff_hot into 1.0 V and less into 1.3 V, and the
-       NMOS about 0.35, 0.35 and 0.25 V. The bias to be built must follow the
-       threshold of the corner, and fall as the stage voltage rises, with
-       the larger share on the PMOS.
+     - Superseded by the settled runs below. These runs started every
+       gate from the stack preset of the present stage, two stage voltages
+       above or at its rail, and had not settled after 400 RF cycles. The
+       same deck at tt with 0.418 and 0.468 V read 9.75 uA after 200 RF
+       cycles and 5.32 uA after 800, still falling.
+   * - rect_core stage
+     - The offset maps were run again so that every run starts at its own
+       steady state. In a copy of the balanced-drive deck (0.13 V a line,
+       eight stages, 400 RF cycles, hand runs of the schematic) each gate
+       resistor was taken to an ideal source a fixed share of the held
+       output above its stage's low rail (NMOS) or below its high rail
+       (PMOS), and the operating point placed the gates there. The output
+       moved by at most 7% over the last 100 RF cycles where it exceeded
+       2 uA, against about 10% in the run above. At 1.0 V the best
+       shares gave 17.7 uA at tt (3 and 3 stage voltages), 14.2 uA at
+       ff_hot (2 and 3) and 20.8 uA at ss_cold (3 and 4, the largest
+       tried). At 1.3 V the smallest shares gave only 5.1 uA at tt and
+       3.7 uA at ff_hot, and larger ones drove the core backwards, down to
+       -57.8 and -116 uA. At 0.8 V ss_cold wanted more than the largest
+       share (14.7 uA). A share of the stage voltage grows with the output
+       and does not follow the threshold.
+     - Rejected as the stage's bias, whatever the share.
+   * - rect_core stage
+     - In the same deck each gate rail was set by a diode-connected device
+       of the main device's type (NMOS 0.5/0.5 um, PMOS 0.5/0.13 um) with a
+       fixed current from an ideal source that returns to the stage's own
+       rail, a diagnosis of a bias that follows the threshold. One setting,
+       1000 nA in the NMOS diode and 300 nA in the PMOS diode, gave offsets
+       of 0.42 and 0.51 V at ss_cold, 0.34 and 0.41 V at tt and 0.26 and
+       0.30 V at ff_hot, and 22.8, 19.2 and 14.8 uA into 1.0 V, 34.4, 29.3
+       and 23.1 uA into 0.8 V and 7.25, 5.67 and 3.74 uA into 1.3 V, with
+       no reversal anywhere, each within 2.5% over its last 100 RF
+       cycles. The 1.3 V figures are low because 0.13 V a line is near the
+       limit of eight stages at 0.16 V each.
+     - Kept as the aim of the new bias. A rail set this way carries the
+       DC charge of its two gate couplers, about 0.8 pF, so it settles
+       with a time constant of C n Vt / I: about 1 us needs about 28 nA
+       a rail, 0.45 uA for 16 rails against 1.3 uA of output at
+       -14 dBm. Its current needs a node about 0.5 V beyond each rail,
+       which the stack gives only in the middle (with eight stages at
+       0.8 V, not for the top three NMOS rails nor the bottom four PMOS
+       rails).
+   * - rect_core stage
+     - A prototype of that bias (hand runs of the schematic, balanced
+       drive at tt into 1.0 V): each NMOS rail fed by a PMOS mirror output
+       from a small pump above the stack, each PMOS rail sunk by an NMOS
+       mirror output into a small pump below ground, both pumps switched
+       by the gates of the end stages, one reference between them through
+       a 100 um PMOS. From four presets of the two pumps the output read
+       6.26 to 14.6 uA after 800 RF cycles and was still moving by 0.6 to
+       5.3% a 100 cycles, the pump below ground reached only -0.04 to
+       -0.11 V and the reference ran at 19 to 53 nA. The bottom stage's
+       PMOS rail, which switches that pump, starves with it.
+     - Rejected in this form. The end pumps and the bottom stage bias
+       each other, and the rails at tens of nanoamperes move on
+       microseconds.
+   * - rect_core stage
+     - A PMOS blocker (20/0.28 um, two fingers) between the top of the
+       stack and the output, its gate pulled below ground by a small pump
+       with the RF and up to the output by 5.4 Mohm of rhigh without it,
+       in the same prototype. In a balanced-drive copy of the rect_leak
+       transient (400 RF cycles into a held 1.3 V, then a 4-cycle edge)
+       the drain was 993 nA 1 us after the RF stopped and 2.1 nA after
+       5 us at tt, 1160 nA and 5.7 nA at ff_hot. With the RF on it
+       dropped 2 to 4 mV. Alone, the PMOS leaks 4.6 nA at ff_hot with
+       1.3 V across it, against 53 nA for one 6/0.5 um NMOS of the stack.
+     - Kept as the way to stop the drain when the RF stops, whatever the
+       bias. With a 10/0.28 um blocker and 1.9 Mohm of pull-up the drain
+       was 17.9 nA after 1 us and 0.51 nA after 5 us at tt, 14.8 and
+       2.88 nA at ff_hot, but the pull-up then draws about 0.7 uA from
+       the pump with the RF on (1.3 V across 1.9 Mohm), and the output
+       into 1.3 V fell from 5.02 to 4.57 uA at tt. A pull-up that draws nothing with the RF on is
+       not yet designed.
+   * - rect_core stage
+     - At -14 dBm the drive is smaller than the runs above assumed. At
+       ss_cold with 0.09 V a line into 1.0 V (the same diagnosis decks),
+       eight stages gave at most 0.34 uA with offsets that follow the
+       threshold, and the tap shares tried gave -0.61 uA at best. Larger
+       offsets drove the core backwards. With the same stage and the
+       same bias, ten stages gave 5.11 uA and twelve stages 9.75 uA, and
+       15.6 and 24.2 uA with 0.11 V a line. The prototype above, with its
+       end pumps, gave -0.21 to 0.29 uA there from four presets and was
+       still drifting after 800 RF cycles.
+     - The stage count is to be chosen at this point, with the devices
+       and couplers of each stage scaled so that the lines keep the
+       capacitance that the spiral can tune. Seven and eight stages, as
+       RR20 proposed, are too few for the bias that follows the threshold.
+   * - rect_core stage
+     - The end pumps made of the stage itself: ten stages at 0.8 of the
+       present size, two tiles at 0.3 of it stacked below ground for the
+       mirrors' low supply and two above the top of the stack for their
+       high supply, every tile biased from the same mirrors, and the
+       blocker's gate pulled down by a detector on the lowest tiles (hand
+       runs of the schematic, balanced drive of 0.13 V a line at tt into
+       1.0 V, 800 RF cycles). From the supplies preset 0.2 V beyond the
+       ends the output read 12.8 and 12.6 uA, still falling by 1% and 6% a
+       100 RF cycles. From 0.6 V below ground it collapsed to 0.53 and
+       1.41 uA, with the blocker's gate only 0.27 to 0.30 V below the
+       stack and 0.18 to 0.20 V dropped across it.
+     - Rejected in this form. The circuit has more than one operating
+       point, and the blocker's drive depends on the bias of the tiles
+       that it borrows from.

@@ -165,6 +165,16 @@ bench's preset as much as the core, and rect_settling_proof stays in
 signoff/pending. The stages tried so far to replace the replicas are
 recorded in doc/failures.rst.
 
+Hand runs of the schematic on 2026-12-26 with a balanced drive point to
+the replacement (doc/design_review.rst, section 6). Gate rails set by
+diodes of the main devices' type at a fixed current serve all three
+corners with one setting, a PMOS blocker between the stack and the output
+stops the drain once the RF stops, and at -14 dBm the stack needs ten to
+twelve stages rather than eight. The rails' currents must come from
+beyond both ends of the stack, and the two prototypes that took them from
+small pumps there had more than one operating point, so the core is not
+yet changed.
+
 ### 1.2 Crossing run
 
 `make crossings` runs the configuration signoff-crossings/crossings.toml,
