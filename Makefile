@@ -144,12 +144,12 @@ model-grid: netlists layout venv
 	done
 	@cat $(MODEL_DIR)/grid_failures.txt 2>/dev/null || true
 
-# Every rect row at ss_cold, the slowest corner to settle, from presets at
-# 0.6 and 1.4 of the nominal RF offsets, kept out of CI. Each row runs its
+# Every rect row at ss_cold, the slowest corner to settle, with the pump
+# tiles preset at 0.6 and 1.4 of the nominal steps, kept out of CI. Each row runs its
 # two presets at once, and three rows run at a time, so that at most six
 # simulations run at once. signoff sim exits non-zero when a row
 # misses its limit, as most rows do away from their own conditions, so its
-# status is only named and the table judges each run. About 15 minutes.
+# status is only named and the table judges each run.
 BRACKET_DIR  := build/bracket
 BRACKET_ROWS := rect_m10 1.0 -10  rect_m14 1.0 -14  rect_m16 1.0 -16 \
                 eff_0v8  0.8 -10  eff_1v3  1.3 -10

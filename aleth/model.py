@@ -40,7 +40,7 @@ CAP_SCALE        = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 C_A_SIDE_UM      = 44.72
 C_N_SIDE_UM      = 5.77
 WIRING_F         = 5e-15       # estimate on rfp and on rfn
-RHIGH_OHM        = 22.34e3     # w 0.5 u, l 6.8 u, operating point at res_typ and 27 C
+RHIGH_OHM        = 220.5e3     # w 0.5 u, l 68 u, operating point at res_typ and 27 C
 
 # Spiral pi model, the specification's values
 SPIRAL_LS    = 7.1e-9
@@ -52,28 +52,27 @@ SPIRAL_COX2  = 0.09e-12
 SPIRAL_RSUB2 = 2.7e3
 
 # ---------------------------------------------------------------- block runs
-# The gate rails of every stage (nbias and pbias, about 0.85 pF each) are
-# fed only by unloaded replica stages through 50 fF and move on
-# nanoamperes, so no run settles them. Each gate reaches its rail through
-# 300 kohm of rhigh, about 120 ns. The rails' state is the stack preset,
-# and the output current follows it: at tt and 0.27 V of balanced drive it
-# read 10.5, 17.4 and 23.1 uA after 1200 RF cycles with the preset scaled
-# to 0.60, 0.76 and 0.90 of the drive. The block runs scale the preset
-# with their drive by the ratio that the rect bench's preset has at tt,
-# -10 dBm and 1.0 V (a source peak of 0.200 V over a drive of 0.264 V), so
-# the model sits in the bench's state there.
+# Every gate rail of the core is set by a diode at a bias current from
+# rect_bias, whose reference runs between the pump tiles above the output
+# and below ground, and the lowest and highest stages carry auxiliary
+# devices that conduct before the rails are up, so no node of the core
+# waits on leakage. The preset only shortens the run: it starts the stage
+# nodes at their shares and the pump tiles at steps that follow the source
+# peak. The block runs scale the preset with their drive by the ratio that
+# the rect bench's preset has at tt, -10 dBm and 1.0 V (a source peak of
+# 0.200 V over a drive of 0.294 V), so the model sits in the bench's state
+# there.
 #
 # A drive on rfp alone, with rfn held, carries half its amplitude as common
-# mode, and at the same differential amplitude and preset the core then
-# gave 9.2 uA against 17.4 uA for a balanced drive. The match gives a
-# common mode of about 0.18 of the differential drive, nearly in
-# quadrature. Each run therefore drives rfp with A (1/2 + m) and rfn with
+# mode, which the core does not rectify as it does the differential
+# drive. The match gives a common mode of about 0.22 of the differential
+# drive. Each run therefore drives rfp with A (1/2 + m) and rfn with
 # A (-1/2 + m), where m is the common-mode ratio that the match gives with
 # the core's admittance from a short probe run, and the second column
 # comes from the mirror drive, rfp with A (-1/2 + m) and rfn with
 # A (1/2 + m).
 
-PRESET_SCALE = 0.757
+PRESET_SCALE = 0.681
 
 STEP          = 5e-12
 WINDOW_CYCLES = 40
@@ -81,23 +80,21 @@ PROBE_CYCLES  = 160
 SETTLE_BOUND  = 1.0           # percent, last window against the one before
 SETTLE_FLOOR  = 5e-9          # amperes, below which a change is settled
 
-# From its preset the output first rises for about 750 cycles and then
-# falls about 0.03% every 40 cycles. At tt and 1.0 V, with a preset of
-# 0.200 V, it read 13.51, 13.65 and 13.62 uA after 520, 640 and 1200 cycles
-# at 0.26 V of drive, and 3.277, 3.314 and 3.315 uA at 0.20 V. 640 cycles
-# is the shortest run within 1% of 1200 at both. Below about 0.2 V of
-# drive the output rises for longer (2.4% in the last window at 0.15 V
-# into 0 V after 640 cycles), so a point that has not settled is run again
+# From the preset the rect bench at tt, -10 dBm and 1.0 V read 13.22,
+# 13.40, 13.46 and 13.47 uA after 200, 400, 600 and 800 RF cycles on the
+# extracted core, so 640 cycles lie within 0.1% of 800. At lower drive the
+# output rises for longer (at -14 dBm it still moved 0.2% in the last
+# window after 800 cycles), so a point that has not settled is run again
 # for twice as long.
 BLOCK_CYCLES = 640
 LONG_CYCLES  = 1280
 
 FIRST_CM_RATIO = complex(0.04, -0.18)
 
-# The bench's drives bracket the operating point at tt (0.264 V), and the
+# The bench's drives bracket the operating point at tt (0.294 V), and the
 # mirror column comes from the core's symmetry as in the grid, to keep the
 # row's block runs to four.
-BENCH_AMPS = [0.225, 0.25, 0.275, 0.3]
+BENCH_AMPS = [0.25, 0.275, 0.3, 0.325]
 GRID_VOLTS = [0.0, 0.4, 0.8, 1.0, 1.3]
 GRID_AMPS  = [0.10, 0.13, 0.16, 0.19, 0.22, 0.25, 0.29, 0.35, 0.44]
 

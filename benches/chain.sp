@@ -31,12 +31,12 @@ rload   vload   0       1meg
 xtop    rf_in   vstore  pg      vload   0       aleth_top
 
 * ---------------------------------------------------------------- presets
-* Switch open and storage at the preset, with the rectifier stack preset
-* from the file that the rect bench also reads. The monitor starts from its
-* operating point at the preset.
-.param preset_vout={vpre} preset_vrf={vrf_pk}
+* Switch open, storage at the preset and every stage node at its share of
+* it. The rest of the rectifier and the monitor start at their operating
+* point there with the RF off.
+.param preset_vout={vpre}
 .ic v(vstore)={vpre}  v(pg)=0  v(xtop.xmon.pgb)={vpre}
-.include rect_preset.inc
+.include stack_preset.inc
 
 .options method=gear reltol=1e-4
 

@@ -28,12 +28,11 @@ rload   vload   0       1meg
 xtop    rf_in   vstore  pg      vload   0       aleth_top
 
 * ---------------------------------------------------------------- start
-* The storage and the stack start at vstart, and the monitor at its
-* operating point there. With gates = 0 the rectifier's gate rails,
-* replicas and coupling nodes start on their stage rails, and with
-* gates = 1 at the offsets that the rect bench presets at this power, the
-* state that the model's charge-up assumes. Their own time constant is
-* near 120 us, far longer than a run can reach.
+* The storage starts at vstart and the stage nodes at their shares of it,
+* and the monitor and the rest of the core at their operating point there.
+* With gates = 0 the pump tiles beyond the ends of the stack start at those
+* ends, and with gates = 1 at the steps that the rect bench presets at
+* this power.
 .param preset_vout={vstart} preset_vrf={gates*vrf_pk}
 .ic v(vstore)={vstart}  v(pg)=0  v(xtop.xmon.pgb)={vstart}
 .include rect_preset.inc

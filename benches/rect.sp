@@ -43,11 +43,14 @@ set num_threads=1
 save vhold#branch vin#branch v.xtop.vrfp#branch v.xtop.vrfn#branch vout src xtop.rfp xtop.rfn
 
 * ---------------------------------------------------------------- run
-* 1200 RF cycles. The figures come from the last 40, and settle_pct compares
-* them with the 40 before. After 400 cycles the output current at tt and
-* -10 dBm still read 3% high, with the input current 2% below it.
+* 800 RF cycles. The figures come from the last 40, and settle_pct compares
+* them with the 40 before. From the preset the output current at tt,
+* -10 dBm and 1.0 V read 13.22, 13.40, 13.46 and 13.47 uA after 200, 400,
+* 600 and 800 cycles on the extracted core, with the input current within
+* 0.2% of it from 400 cycles on. At -14 dBm the input current still rises
+* after 800 cycles.
 let period = 0.5n
-let tstop  = 1200*period
+let tstop  = 800*period
 let tlast  = tstop - 40*period
 let tprev  = tstop - 80*period
 let tmax   = 5p

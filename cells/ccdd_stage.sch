@@ -4,181 +4,112 @@ K {}
 V {}
 S {}
 E {}
-T {; typed by ccdd_stage_sch.py} -300 -1040 0 0 0.2 0.2 {}
-C {iopin.sym} -500 -600 0 0 {name=p1 lab=rfp}
-C {iopin.sym} -500 -560 0 0 {name=p2 lab=rfn}
-C {iopin.sym} -500 -520 0 0 {name=p3 lab=vlo}
-C {iopin.sym} -500 -480 0 0 {name=p4 lab=vhi}
-C {iopin.sym} -500 -440 0 0 {name=p5 lab=gnd}
-T {; Differential-drive stage. Each branch node is pumped from vlo to vhi by one NMOS and one PMOS, whose gates take the opposite line through a capacitor} -300 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {; 20u at 0.13u. 15u, 30u and 0.25u passed less at ss, 0 C and -14 dBm or at ff, 70 C and -10 dBm} -420 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vhi}
-C {lab_pin.sym} 20 -100 0 1 {name=l2 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {; L 0.5u gives the most current per fF at ss and 0 C} -420 280 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vlo}
-C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vlo}
-N 20 -70 20 0 {lab=a}
-N 20 0 20 70 {lab=a}
-C {sg13g2_pr/cap_cmim.sym} 120 -30 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {; 600 fF, ten times the load of node a} 60 -90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 -60 0 1 {name=l5 lab=rfp}
-N 20 0 120 0 {lab=a}
-C {sg13g2_pr/cap_cmim.sym} -100 -130 0 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-T {; 400 fF, 94% of the line swing reaches the gate} -420 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} -100 -160 0 0 {name=l6 lab=rfn}
-C {sg13g2_pr/rhigh.sym} -180 -130 2 0 {name=R3 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-N -20 -100 -100 -100 {lab=gp1}
-N -100 -100 -180 -100 {lab=gp1}
-C {sg13g2_pr/cap_cmim.sym} -100 70 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 40 0 0 {name=l7 lab=rfn}
-C {sg13g2_pr/rhigh.sym} -180 130 0 0 {name=R1 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {; 300 kohm, 130 ns on the gate node, 1.3 uW of RF loss in all} -420 250 0 0 0.2 0.2 {}
-N -20 100 -100 100 {lab=gn1}
-N -100 100 -180 100 {lab=gn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -130 0 0 {name=l8 lab=vhi}
-C {lab_pin.sym} 580 -100 0 0 {name=l9 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 1 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 130 0 0 {name=l10 lab=vlo}
-C {lab_pin.sym} 580 100 0 0 {name=l11 lab=vlo}
-N 580 -70 580 0 {lab=b}
-N 580 0 580 70 {lab=b}
-C {sg13g2_pr/cap_cmim.sym} 480 -30 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -60 0 0 {name=l12 lab=rfn}
-N 580 0 480 0 {lab=b}
-C {sg13g2_pr/cap_cmim.sym} 700 -130 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -160 0 1 {name=l13 lab=rfp}
-C {sg13g2_pr/rhigh.sym} 780 -130 2 0 {name=R4 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-N 620 -100 700 -100 {lab=gp2}
-N 700 -100 780 -100 {lab=gp2}
-C {sg13g2_pr/cap_cmim.sym} 700 70 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 40 0 1 {name=l14 lab=rfp}
-C {sg13g2_pr/rhigh.sym} 780 130 0 0 {name=R2 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-N 620 100 700 100 {lab=gn2}
-N 700 100 780 100 {lab=gn2}
-N -180 160 -180 220 {lab=nbias}
-N -180 220 240 220 {lab=nbias}
-N 240 220 780 220 {lab=nbias}
-N 780 220 780 160 {lab=nbias}
-N -180 -160 -180 -220 {lab=pbias}
-N -180 -220 240 -220 {lab=pbias}
-N 240 -220 780 -220 {lab=pbias}
-N 780 -220 780 -160 {lab=pbias}
-C {sg13g2_pr/isolbox.sym} 300 360 0 0 {name=D1 model=isolbox l=8e-6 w=12e-6 spiceprefix=X}
-T {; encloses M1, M2, M21 and M22} 360 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 300 0 1 {name=l15 lab=vlo}
-C {lab_pin.sym} 300 360 0 1 {name=l16 lab=vhi}
-C {lab_pin.sym} 300 420 0 1 {name=l17 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=C7 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-T {; 0.5 pF, 6 mV ripple at 12 uA} 360 -340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -360 0 1 {name=l18 lab=vhi}
-C {lab_pin.sym} 300 -300 0 1 {name=l19 lab=vlo}
-T {; Unloaded replica stage. nbias sits one open-circuit stage voltage above vlo} -300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C21 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-T {; 50 fF, the replica loads ua with a few fF} -420 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 470 0 1 {name=l20 lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C22 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 470 0 1 {name=l21 lab=rfn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M23 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 760 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {; unloaded, so 1 um passes its leakage} -420 770 0 0 0.2 0.2 {}
-C {lab_pin.sym} 170 790 0 1 {name=l22 lab=vlo}
-C {lab_pin.sym} 170 760 0 1 {name=l23 lab=vlo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 600 0 1 {name=M24 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 760 0 1 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 430 790 0 0 {name=l24 lab=vlo}
-C {lab_pin.sym} 430 760 0 0 {name=l25 lab=vlo}
-N 170 630 170 680 {lab=ua}
-N 170 680 170 730 {lab=ua}
-N 430 630 430 710 {lab=ub}
-N 430 710 430 730 {lab=ub}
-N 0 530 0 680 {lab=ua}
-N 0 680 170 680 {lab=ua}
-N 170 680 280 680 {lab=ua}
-N 280 680 280 650 {lab=ua}
-N 280 650 500 650 {lab=ua}
-N 470 600 500 600 {lab=ua}
-N 500 600 500 650 {lab=ua}
-N 500 650 500 760 {lab=ua}
-N 500 760 470 760 {lab=ua}
-N 600 530 600 710 {lab=ub}
-N 600 710 430 710 {lab=ub}
-N 430 710 100 710 {lab=ub}
-N 130 600 100 600 {lab=ub}
-N 100 600 100 710 {lab=ub}
-N 100 710 100 760 {lab=ub}
-N 100 760 130 760 {lab=ub}
-N 170 600 170 570 {lab=nbias}
-N 170 570 170 540 {lab=nbias}
-N 170 540 240 540 {lab=nbias}
-N 240 540 300 540 {lab=nbias}
-N 300 540 430 540 {lab=nbias}
-N 430 540 430 570 {lab=nbias}
-N 430 570 430 600 {lab=nbias}
-C {sg13g2_pr/cap_cmim.sym} 300 570 0 0 {name=C23 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-T {; 50 fF, holds the bias against gate coupling} 660 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 600 0 1 {name=l26 lab=vlo}
-N 240 220 240 540 {lab=nbias}
-T {; Replica stage clamped between pbias and vlo, so pbias sits one stage voltage plus one open-circuit} -300 -1060 0 0 0.2 0.2 {}
-T {; stage voltage below vhi. The PMOS, the weaker device at ss and 0 C, gets the stage voltage as static bias} -300 -1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -880 0 0 {name=C31 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -910 0 1 {name=l27 lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 600 -880 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -910 0 1 {name=l28 lab=rfn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -760 0 0 {name=M33 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -790 0 1 {name=l29 lab=vlo}
-C {lab_pin.sym} 170 -760 0 1 {name=l30 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -600 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -760 0 1 {name=M34 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 -790 0 0 {name=l31 lab=vlo}
-C {lab_pin.sym} 430 -760 0 0 {name=l32 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -600 0 1 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 170 -730 170 -680 {lab=la}
-N 170 -680 170 -630 {lab=la}
-N 430 -730 430 -650 {lab=lb}
-N 430 -650 430 -630 {lab=lb}
-N 0 -850 0 -680 {lab=la}
-N 0 -680 170 -680 {lab=la}
-N 170 -680 280 -680 {lab=la}
-N 280 -680 280 -710 {lab=la}
-N 280 -710 500 -710 {lab=la}
-N 470 -760 500 -760 {lab=la}
-N 500 -760 500 -710 {lab=la}
-N 500 -710 500 -600 {lab=la}
-N 500 -600 470 -600 {lab=la}
-N 600 -850 600 -650 {lab=lb}
-N 600 -650 430 -650 {lab=lb}
-N 430 -650 100 -650 {lab=lb}
-N 130 -760 100 -760 {lab=lb}
-N 100 -760 100 -650 {lab=lb}
-N 100 -650 100 -600 {lab=lb}
-N 100 -600 130 -600 {lab=lb}
-N 170 -600 170 -570 {lab=pbias}
-N 170 -570 170 -540 {lab=pbias}
-N 170 -540 240 -540 {lab=pbias}
-N 240 -540 300 -540 {lab=pbias}
-N 300 -540 430 -540 {lab=pbias}
-N 430 -540 430 -570 {lab=pbias}
-N 430 -570 430 -600 {lab=pbias}
-N 430 -540 640 -540 {lab=pbias}
-C {sg13g2_pr/cap_cmim.sym} 300 -570 0 0 {name=C33 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -600 0 1 {name=l33 lab=vhi}
-C {sg13g2_pr/isolbox.sym} 640 -480 0 0 {name=D31 model=isolbox l=6e-6 w=6.5e-6 spiceprefix=X}
-T {; own well for M31 and M32 at pbias} 700 -490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 640 -480 0 1 {name=l34 lab=vhi}
-C {lab_pin.sym} 640 -420 0 1 {name=l35 lab=gnd}
-N 240 -220 240 -540 {lab=pbias}
-C {lab_wire.sym} 20 0 0 0 {name=l36 lab=a}
-C {lab_wire.sym} 580 0 0 0 {name=l37 lab=b}
-C {lab_wire.sym} -100 100 0 0 {name=l38 lab=gn1}
-C {lab_wire.sym} -100 -100 0 0 {name=l39 lab=gp1}
-C {lab_wire.sym} 700 100 0 0 {name=l40 lab=gn2}
-C {lab_wire.sym} 700 -100 0 0 {name=l41 lab=gp2}
-C {lab_wire.sym} 240 220 0 0 {name=l42 lab=nbias}
-C {lab_wire.sym} 240 -220 0 0 {name=l43 lab=pbias}
-C {lab_wire.sym} 170 680 0 0 {name=l44 lab=ua}
-C {lab_wire.sym} 430 710 0 0 {name=l45 lab=ub}
-C {lab_wire.sym} 170 -680 0 0 {name=l46 lab=la}
-C {lab_wire.sym} 430 -650 0 0 {name=l47 lab=lb}
+T {----------------------------------------------------------------------------
+ccdd_stage.sch  Cross-coupled differential-drive stage with threshold-following rails
+----------------------------------------------------------------------------} -1300 -880 0 0 0.3 0.3 {}
+C {iopin.sym} -1260 -760 0 0 {name=p1 lab=rfp}
+C {iopin.sym} -1260 -720 0 0 {name=p2 lab=rfn}
+C {iopin.sym} -1260 -680 0 0 {name=p3 lab=vlo}
+C {iopin.sym} -1260 -640 0 0 {name=p4 lab=vhi}
+C {iopin.sym} -1260 -600 0 0 {name=p5 lab=nb}
+C {iopin.sym} -1260 -560 0 0 {name=p6 lab=pb}
+C {iopin.sym} -1260 -520 0 0 {name=p7 lab=gnd}
+T {Branch a on the left, branch b mirrored on the right. Each branch
+node is pumped from vlo to vhi by an NMOS clamp and a PMOS peak
+device. Their gates take the opposite line through a capacitor and
+sit on the rails nb and pb through a resistor.} -1300 -480 0 0 0.2 0.2 {}
+
+N -800 -260 -800 -400 {lab=pb}
+N -800 -400 -60 -400 {lab=pb}
+N -60 -400 20 -400 {lab=pb}
+N 20 -400 800 -400 {lab=pb}
+N 800 -400 800 -260 {lab=pb}
+N 20 -450 20 -400 {lab=pb}
+N -20 -480 -60 -480 {lab=pb}
+N -60 -480 -60 -400 {lab=pb}
+C {lab_pin.sym} -800 -400 0 0 {name=l1 lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l2 lab=vhi}
+C {lab_pin.sym} 20 -480 0 1 {name=l3 lab=vhi}
+T {; MP 0.5u/0.13u: pb sits one PMOS diode of the length of M3 and M4 below vhi,
+so its offset follows the threshold of the corner. About 25 nA from the bias block} -300 -620 0 0 0.2 0.2 {}
+
+N -380 -200 -580 -200 {lab=gp1}
+N -580 -200 -800 -200 {lab=gp1}
+C {sg13g2_pr/cap_cmim.sym} -580 -230 2 0 {name=C5 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -580 -260 0 0 {name=l4 lab=rfn}
+C {sg13g2_pr/rhigh.sym} -800 -230 2 1 {name=R3 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {; C3 to C6 200 fF, about four times the gate. 400 fF gave
+8% more current but doubles the charge that a rail must move} -760 -350 0 0 0.2 0.2 {}
+N -340 -170 -340 0 {lab=a}
+N -340 0 -340 170 {lab=a}
+N -340 0 -240 0 {lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -200 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 -230 0 1 {name=l5 lab=vhi}
+C {lab_pin.sym} -340 -200 0 1 {name=l6 lab=vhi}
+T {; M3, M4 20u/0.13u ng=4. 24u passed less at ff and 70 C
+for the line capacitance it adds} -200 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -240 -30 2 0 {name=C1 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -240 -60 0 0 {name=l7 lab=rfp}
+T {; C1, C2 600 fF, about ten times the load of the branch node} -160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 200 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -340 230 0 1 {name=l8 lab=vlo}
+C {lab_pin.sym} -340 200 0 1 {name=l9 lab=vlo}
+T {; M1, M2 6u/0.5u ng=2. L 0.5u gives the most current
+per fF of gate at ss and 0 C} -200 290 0 0 0.2 0.2 {}
+N -380 200 -580 200 {lab=gn1}
+N -580 200 -800 200 {lab=gn1}
+C {sg13g2_pr/cap_cmim.sym} -580 230 0 1 {name=C3 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -580 260 0 0 {name=l10 lab=rfn}
+C {sg13g2_pr/rhigh.sym} -800 230 0 0 {name=R1 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {; R1 to R4 rhigh 0.5u x 101u, 300 kohm: about 60 ns on a gate with its
+coupler. 600 kohm lost 10% through the resistor's own capacitance} -760 310 0 0 0.2 0.2 {}
+
+N 380 -200 580 -200 {lab=gp2}
+N 580 -200 800 -200 {lab=gp2}
+C {sg13g2_pr/cap_cmim.sym} 580 -230 2 1 {name=C6 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 580 -260 0 1 {name=l11 lab=rfp}
+C {sg13g2_pr/rhigh.sym} 800 -230 2 0 {name=R4 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+N 340 -170 340 0 {lab=b}
+N 340 0 340 170 {lab=b}
+N 340 0 240 0 {lab=b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 1 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -230 0 0 {name=l12 lab=vhi}
+C {lab_pin.sym} 340 -200 0 0 {name=l13 lab=vhi}
+C {sg13g2_pr/cap_cmim.sym} 240 -30 2 1 {name=C2 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -60 0 1 {name=l14 lab=rfn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 1 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 230 0 0 {name=l15 lab=vlo}
+C {lab_pin.sym} 340 200 0 0 {name=l16 lab=vlo}
+N 380 200 580 200 {lab=gn2}
+N 580 200 800 200 {lab=gn2}
+C {sg13g2_pr/cap_cmim.sym} 580 230 0 0 {name=C4 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 580 260 0 1 {name=l17 lab=rfp}
+C {sg13g2_pr/rhigh.sym} 800 230 0 1 {name=R2 w=0.5e-6 l=101e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+
+N -800 260 -800 400 {lab=nb}
+N -800 400 -60 400 {lab=nb}
+N -60 400 20 400 {lab=nb}
+N 20 400 800 400 {lab=nb}
+N 800 400 800 260 {lab=nb}
+N 20 450 20 400 {lab=nb}
+N -20 480 -60 480 {lab=nb}
+N -60 480 -60 400 {lab=nb}
+C {lab_pin.sym} -800 400 0 0 {name=l18 lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l19 lab=vlo}
+C {lab_pin.sym} 20 480 0 1 {name=l20 lab=vlo}
+T {; MN 0.5u/0.5u: nb sits one NMOS diode of the length of M1 and M2 above vlo,
+so its offset follows the threshold of the corner. About 25 nA from the bias block} -300 570 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1000 -30 0 0 {name=C7 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -60 0 0 {name=l21 lab=vhi}
+C {lab_pin.sym} 1000 0 0 0 {name=l22 lab=vlo}
+T {; 500 fF stage reservoir, about
+6 mV of ripple at 12 uA} 1100 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1000 160 0 0 {name=D1 model=isolbox l=8e-6 w=12e-6 spiceprefix=X}
+C {lab_pin.sym} 1000 100 0 1 {name=l23 lab=vlo}
+C {lab_pin.sym} 1000 160 0 1 {name=l24 lab=vhi}
+C {lab_pin.sym} 1000 220 0 1 {name=l25 lab=gnd}
+T {; isolbox: the p-well of M1, M2 and MN
+at vlo, its n-well ring at vhi} 1100 140 0 0 0.2 0.2 {}

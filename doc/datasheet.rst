@@ -7,8 +7,10 @@ storage capacitor and hands that charge to a load once the storage rail is
 high enough to use. It is built in IHP SG13G2 from sg13_lv MOS, cap_cmim
 and the kit's rhigh resistors. A lumped matching network turns the
 single-ended input into a nearly balanced drive for a nine-stage
-cross-coupled differential-drive (CCDD) rectifier, whose gates carry a
-static forward bias of one stage voltage. A monitor of about 50 nA compares
+cross-coupled differential-drive (CCDD) rectifier, whose gate rails are
+set by diodes of the main devices' type at a bias current drawn from two
+pump tiles above the output and two below ground, so that the forward bias
+follows the threshold and comes up with the RF. A monitor of about 50 nA compares
 a divided copy of the storage rail with a MOS-only reference, asserts
 power-good and closes a PMOS load switch above its rising threshold, and
 opens it again below its falling threshold.
@@ -33,10 +35,10 @@ The main figures at the typical corner are given in the following table.
      - Typical
      - Source
    * - Output current into 1.0 V at -10 dBm
-     - 14.9 uA
+     - 13.5 uA
      - extracted core, run S1
    * - Efficiency into 1.0 V at -10 dBm, spiral included
-     - 14.9 %
+     - 13.5 %
      - extracted core, run S1
    * - Monitor quiescent current at 1.2 V
      - 49.7 nA
@@ -48,8 +50,8 @@ The main figures at the typical corner are given in the following table.
      - 178 mV
      - schematic, run S1
    * - Time from 30 mV below the threshold to the switch closing, -10 dBm, 20 pF
-     - 1.40 us
-     - extracted core, run S1
+     - 1.577 us
+     - extracted core, from the RF-off state (section 4), run S1
 
 2. Block diagram
 ================
@@ -87,7 +89,10 @@ The cells are listed in the following table.
        from rfn to ground
    * - rect_core
      - drawn
-     - nine identical ccdd_stage tiles stacked from ground to vstore
+     - nine CCDD stage tiles stacked from ground to vstore (ccdd_stage_lo,
+       ccdd_stage and ccdd_stage_hi), two ccdd_ext_hi pump tiles above
+       vstore, two ccdd_ext_lo pump tiles below ground, and rect_bias,
+       which sets every gate rail
    * - vref
      - schematic
      - self-biased MOS-only reference with its start-up leg and the
@@ -148,9 +153,13 @@ voltage given, not at the corner supply.
      - Description
    * - S1
      - ``signoff run signoff/aleth.toml`` in ``bash .ci/run`` on a fresh
-       clone of the circuit of this release, 2026-12-25. The rectifier core
+       clone of the circuit of this release, 2026-12-27. The rectifier core
        is its extracted netlist, the other blocks are schematics with
        junction areas and estimated wire loads.
+   * - S0
+     - The same kind of run on 2026-12-25, with the earlier core whose gate
+       rails were fed by replica stages and started at RF-on offsets from
+       the bench's preset. Section 7.6 compares the model with it.
    * - S2
      - ``signoff run signoff-crossings/crossings.toml``, the crossed
        corners sf, fs, ss at 70 C and ff at 0 C, 2026-12-25.
@@ -161,49 +170,47 @@ voltage given, not at the corner supply.
      - the monitor benches of ``make monitor`` at each corner (ramp_slow,
        monitor_iq at 1.0 V and comp_delay), and at tt also comp_noise,
        trip_sens and 30 mismatch samples of ramp_slow, schematic.
-   * - M1
-     - the command bench ``model`` at tt in the same kind of run as S1 on
-       2026-12-26, block runs of the extracted core and the rect bench on
-       the same netlist. That run repeated every rectifier and monitor
-       figure of S1 exactly, and its chain runs stopped at the bench's
-       30-minute limit beside the model's block runs.
    * - M2
      - the model's tables of the extracted core at every corner (``make
        model-grid`` at tt on 2026-12-25, ``signoff sim signoff/aleth.toml
        model_grid --corner C`` at ss_cold and ff_hot on 2026-12-26), then
        ``make power-sweep``, ``make charge-up`` and ``make compare``
-       against the rectifier rows of S1. Model figures.
+       against the rectifier rows of S0. Model figures of the earlier
+       core.
    * - M3
-     - ``signoff sim signoff/aleth.toml model --corner tt`` on 2026-12-26
+     - ``signoff sim signoff/aleth.toml model --corner tt`` on 2026-12-27
        with the bench's four drives, on the netlists of this release.
    * - H3
      - ``signoff sim signoff/aleth.toml ramp_slow --corner tt --samples 30
        --seed 2``, a second draw of 30 mismatch samples, schematic.
-   * - H4
-     - ``signoff sim signoff/aleth.toml rect_leak --corner C`` at each
-       corner on 2026-12-26, the transient that stops the RF after 400 RF
-       cycles and reads the drain over the sixth microsecond after that.
    * - H5
-     - ``make bracket`` on 2026-12-26, every rect row at ss_cold with the
-       preset's RF-derived offsets at 0.6 and 1.4 of the bench's.
+     - the ``signoff sim`` runs of ``make bracket`` for rect_m10 and
+       rect_m14 on 2026-12-27, the rect bench at ss_cold with the pump
+       tiles preset at 0.6 and 1.4 of the bench's steps.
    * - D1
      - ``signoff sim signoff/aleth.toml rect --corner C --at pin_dbm=-14
        --at vdd=1.0 --at preset_vrf=P``, the rect bench with its stack
        preset scaled from the drive as the model scales it, at tt
-       (P = 0.1616 V) and ss_cold (P = 0.184 V), extracted core.
+       (P = 0.1616 V) and ss_cold (P = 0.184 V), extracted earlier core.
    * - C1
      - ``make chain-empty``, the whole circuit from an empty 20 pF rail at
-       tt and -10 dBm, stopped after 10 us.
+       tt and -10 dBm, stopped after 10 us, earlier core.
    * - C2
      - ``signoff sim signoff/aleth.toml chain_empty --corner tt --at
        gates=1``, the same run with the rectifier's gate rails preset,
        from 0 V (stopped after 2 us, in the bench's earlier form that
        started without an operating point) and with ``--at vstart=0.8``
-       from 0.8 V (stopped after 1.5 us).
+       from 0.8 V (stopped after 1.5 us), earlier core.
 
 Minimum and maximum are taken over the three corners and typical is tt.
 Where a figure misses its limit it is marked *unmet* and is listed in
-signoff/pending. The rectifier figures are given first.
+signoff/pending. The rectifier figures are given first. The rect bench
+starts the stage nodes at their shares of the output and the pump tiles at
+steps that follow the source peak, runs 800 RF cycles and averages the last
+40. Every other node starts at its operating point. At ss_cold the start
+still matters after 800 cycles: pump tiles preset at 0.6 and 1.4 of the
+bench's steps gave 13.08 and 15.13 uA at -10 dBm and 1.93 and 3.31 uA at
+-14 dBm (run H5), so the figures at ss_cold are not proven steady.
 
 .. list-table::
    :header-rows: 1
@@ -218,53 +225,53 @@ signoff/pending. The rectifier figures are given first.
      - Source
    * - Output current
      - -10 dBm into 1.0 V
-     - 9.27 uA
-     - 14.91 uA
-     - 14.91 uA
+     - 11.70 uA
+     - 13.47 uA
+     - 14.68 uA
      - >= 12 uA, *unmet* at ff_hot
      - extracted, S1
    * - Output current
      - -14 dBm into 1.0 V
-     - 0.49 uA
-     - 2.24 uA
-     - 2.53 uA
-     - >= 1.0 uA, *unmet* at ss_cold
+     - 1.77 uA
+     - 2.63 uA
+     - 2.73 uA
+     - >= 1.0 uA
      - extracted, S1
    * - Output current (stretch)
      - -16 dBm into 1.0 V
-     - 0.03 uA
-     - 0.37 uA
-     - 0.57 uA
+     - -0.34 uA
+     - 0.30 uA
+     - 0.45 uA
      - >= 1.0 uA
      - extracted, S1
    * - Efficiency (stretch)
      - -10 dBm into 1.0 V, tt
      -
-     - 14.9 %
+     - 13.5 %
      -
      - >= 30 %
      - extracted, S1
    * - Efficiency
      - -10 dBm into 0.8 V
-     - 10.6 %
-     - 13.6 %
-     - 13.6 %
-     - >= 12 %, *unmet* at ss_cold and ff_hot
+     - 11.0 %
+     - 12.3 %
+     - 13.2 %
+     - >= 12 %, *unmet* at ff_hot
      - extracted, S1
    * - Efficiency
      - -10 dBm into 1.3 V
-     - 1.9 %
-     - 13.8 %
-     - 14.2 %
+     - 10.6 %
+     - 13.0 %
+     - 14.6 %
      - >= 12 %, *unmet* at ff_hot
      - extracted, S1
    * - Current drawn from the output after the RF stops
      - output held at 1.3 V, 5 us after 400 RF cycles at -10 dBm
-     - 420 nA
-     - 2353 nA
-     - 8793 nA
+     - 920 nA
+     - 1179 nA
+     - 1808 nA
      - <= 50 nA, *unmet* at every corner
-     - extracted, H4
+     - extracted, S1
 
 The monitor figures are given in the following table. The falling
 threshold is the rising threshold less the hysteresis.
@@ -353,8 +360,11 @@ threshold is the rising threshold less the hysteresis.
 
 The whole circuit, with the extracted core and the schematic monitor, was
 run from a storage preset 30 mV below the rising threshold that the same
-run measured, at -10 dBm on 20 pF. Its figures are given in the following
-table.
+run measured, at -10 dBm on 20 pF. Only the storage, pg, pgb and the stage
+nodes (at their shares of the storage) are preset. Every other node, the
+gate rails, rect_bias and the pump tiles included, starts at its
+operating point with the RF off, and the RF starts at t = 0. Its figures
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -369,16 +379,16 @@ table.
      - Source
    * - Time to power-good
      - from the RF start
-     - 1.121 us
-     - 1.121 us
-     - 1.264 us
+     - 1.083 us
+     - 1.310 us
+     - 1.346 us
      - <= 2 us
      - extracted, S1
    * - Time to the switch closing
      - from the RF start
-     - 1.402 us
-     - 1.402 us
-     - 1.537 us
+     - 1.331 us
+     - 1.577 us
+     - 1.667 us
      - <= 2 us
      - extracted, S1
    * - Closings
@@ -421,7 +431,7 @@ next figure, with the limits of 0.98 and 1.22 V.
 
 .. image:: vrise_mc.png
 
-The drawn rectifier core, 182 um by 364 um, is shown in the last figure.
+The drawn rectifier core, 184.7 um by 402 um, is shown in the last figure.
 
 .. image:: rect_core_layout.png
 
@@ -431,10 +441,11 @@ The drawn rectifier core, 182 um by 364 um, is shown in the last figure.
 ALETH charges an external storage capacitor on vstore and switches it onto
 the load at vload. The benches use 20 pF, the smallest storage for which
 the whole circuit was run, and the model gives a lower bound of the
-charge-up time up to 1 uF (sections 5 and 7.6). On 20 pF the whole circuit
-reached power-good from 30 mV below the threshold (chain_tt), but in no run
-that started from 0.8 V or below, because the rectifier's gate rails follow
-a rising storage only with their time constant of about 120 us. The monitor draws its quiescent current from vstore
+charge-up time up to 1 uF for the earlier core (sections 5 and 7.6). On
+20 pF the whole circuit reached power-good from 30 mV below the threshold
+with every node but the storage, pg, pgb and the stage nodes at its RF-off
+operating point (chain_tt, run S1). It has not been run from an empty rail
+on the mended core (``make chain-empty``). The monitor draws its quiescent current from vstore
 while the storage charges, 29.7 nA at ss_cold, 51.5 nA at tt and 126.9 nA
 at ff_hot with the rail at 1.0 V (schematic, run H2), and this current is
 part of the load on the rectifier.
@@ -449,9 +460,9 @@ The storage rail is specified from 0.8 to 1.3 V, and no shunt clamp is
 built. The largest rail that the IP accepts without a clamp is therefore
 1.3 V, below the 1.5 V rating of sg13_lv. With a light load the storage
 rises above it, because the open-circuit output of the rectifier at -10 dBm
-lies well above 1.3 V. At -10 dBm the extracted core still delivers 10.6 uA
-into 1.3 V at tt and 10.9 uA at ss_cold (run S1), so the application must
-draw at least 11 uA at 1.3 V, or limit the input power, to hold the rail.
+lies well above 1.3 V. At -10 dBm the extracted core still delivers 10.0 uA
+into 1.3 V at tt and 11.2 uA at ss_cold (run S1), so the application must
+draw at least 11.2 uA at 1.3 V, or limit the input power, to hold the rail.
 The load rail in the benches carries 0.5 pF and 1 Mohm.
 
 7. Model
@@ -462,7 +473,7 @@ rectifier. Its parameters come from short block simulations of the
 extracted core at the corner in question, and the match is held in the
 model as designed: C_a and C_n from their cap_cmim sizes with the kit's
 density of 1.5 fF/um2 and 0.04 fF/um of perimeter, scaled by the corner's
-capacitor setting, the rhigh return of 22.34 kohm, 5 fF of wiring on rfp
+capacitor setting, the rhigh return of 220.5 kohm, 5 fF of wiring on rfp
 and on rfn, and the spiral's pi model. Because the match is never read from
 the netlist, a slip in its schematic shows up as a difference between the
 model and the transistor run.
@@ -474,26 +485,26 @@ The core is driven by ideal bench sources on rfp and rfn with its output
 held at V. A balanced drive of differential amplitude A carries the common
 mode that the match gives, A(1/2 + m) on rfp and A(-1/2 + m) on rfn, where
 the common-mode ratio m comes from a probe run of 160 RF cycles. A drive on
-rfp alone would carry half its amplitude as common mode and gave only
-9.2 uA where the balanced drive gave 17.4 uA. The full runs last 640 RF
+rfp alone would carry half its amplitude as common mode, which the core
+does not rectify as it does the differential drive. The full runs last 640 RF
 cycles at the 5 ps step and average the last 40. Each gives the
 fundamental currents into rfp and rfn and the output current, and the
 mirrored drive gives the second column of the 2x2 admittance Y(A, V). The
 tables of the sweeps skip the mirrored runs and take the second column from
 the core's mirror symmetry, which held within 0.3% in output current and
-1.3% in the real input currents at tt, -10 dBm and 1.0 V.
+1.3% in the real input currents at tt, -10 dBm and 1.0 V on the core with
+replica-fed rails. The tables of the sweeps (run M2) were made on that core
+and have not been run again on the present one, so the curves of section 5
+and the figures of section 7.6 describe the earlier core.
 
-The gate rails of every stage (nbias and pbias, about 0.85 pF each) are fed
-only by unloaded replica stages through 50 fF and move on nanoamperes, so
-they do not settle within any run and the output current follows their
-preset. Each gate reaches its rail through 300 kohm of rhigh, about 120 ns. The
-block runs take the offsets of the rect bench's preset file and scale them
-with 0.757 of the drive, where the rect bench scales them with the source
-peak. The two agree at tt, -10 dBm and 1.0 V, where the ratio was taken.
-At lower power the match's voltage gain rises and the bench's preset falls
-to 0.55 of its drive at tt and -14 dBm and 0.52 at ss_cold. The model's
-figures there belong to its own preset state, and section 7.6 compares the
-two.
+Every gate rail of the core is set by a diode at a bias current from
+rect_bias, whose reference runs between the pump tiles above the output and
+below ground, so no node waits on leakage. The block runs start from the
+rect bench's preset file, the stage nodes at their shares and the pump
+tiles at steps of 0.82 of the preset's peak, which they scale with 0.681
+of the drive, where the rect bench scales it with the source peak. The two
+agree at tt, -10 dBm and 1.0 V, where the ratio was taken. The preset only
+shortens the run.
 
 7.2 Solution
 ------------
@@ -514,7 +525,7 @@ along V, and a point outside them is an error. The model then gives
 -------------
 
 The command bench ``model`` of signoff/aleth.toml runs the block
-simulations at V = 1.0 V and four drives from 0.225 to 0.3 V around the
+simulations at V = 1.0 V and four drives from 0.25 to 0.325 V around the
 operating point, with the second admittance column from the core's mirror
 symmetry as in the sweeps, and the rect bench at -10 dBm into 1.0 V on the
 same netlist. Its figures at tt are given in the following table (run M3).
@@ -528,33 +539,30 @@ same netlist. Its figures at tt are given in the following table (run M3).
      - Transistors
      - Difference
    * - Output current into 1.0 V at -10 dBm
-     - 14.73 uA
-     - 14.91 uA
-     - 1.2 %
+     - 13.91 uA
+     - 13.47 uA
+     - 3.2 %
    * - Differential drive, peak
-     - 264.2 mV
-     - 264.3 mV
-     - 0.0 %
+     - 297.7 mV
+     - 293.7 mV
+     - 1.4 %
    * - Common mode, peak
-     - 47.6 mV
-     - 47.9 mV
-     - -0.6 %
+     - 63.8 mV
+     - 64.1 mV
+     - -0.5 %
    * - RF power into the core
-     - 37.1 uW
-     - 36.0 uW
-     - 3.0 %
+     - 41.8 uW
+     - 41.6 uW
+     - 0.4 %
    * - Efficiency
-     - 14.73 %
-     - 14.91 %
-     - 1.2 %
+     - 13.91 %
+     - 13.48 %
+     - 3.1 %
 
 The row model_iout holds the error of the output current below 10% at tt.
-At the operating point the core loads the match with 951 uS and 826 fF
-differentially. The bench first ran seven drives from 0.2 to 0.35 V with
-both columns simulated (run M1), which gave an error of 0.85% in 14.5
-minutes and 53 CPU minutes. The four drives take 7.4 minutes and 20 CPU
-minutes. The planted fault match_ca_short gives the transistors 4.14 uA
-while the model keeps the designed match, so the row fails under it.
+At the operating point the core loads the match with 875 uS and 758 fF
+differentially. The planted fault match_ca_short detunes the transistors'
+match while the model keeps the designed one, so the row fails under it.
 
 7.4 Threshold spread
 --------------------
@@ -626,6 +634,10 @@ estimated far below one event in the age of the universe (10^-3208 per second).
 7.6 Charge-up and input-power sweeps
 ------------------------------------
 
+Every figure of this section comes from the model's tables of the core
+with replica-fed gate rails (run M2) and describes that core, not the
+present one.
+
 The model's output current and efficiency into 1.0 V are given for a few
 input powers at the three corners in the following table (run M2). Every
 point from -20 to 0 dBm in 1 dB steps into 0.8, 1.0 and 1.3 V is in the
@@ -686,7 +698,7 @@ RF cycles at 0.13 to 0.25 V of drive, and the others stopped with a time
 step too small at 0.35 to 0.44 V into 0 and 0.4 V. A failed point narrows
 its row, and the table spans it by interpolation.
 
-The model is set beside the rectifier rows of run S1 in the following
+The model is set beside the rectifier rows of run S0 in the following
 table (``make compare``). The two share their state only at -10 dBm. The
 rect bench scales the preset of its gate rails with the source peak and
 the block runs with the drive (section 7.1), and the ratio of the bench's
@@ -756,7 +768,7 @@ preset is shown to be the steady state (section 9). Into 1.3 V at tt the
 model's drive is 269.2 mV against 272.8 mV on transistors. A table with
 the model bench's finer drives at 1.3 V gave the same 9.29 uA, so the
 difference does not come from the interpolation. At ff_hot into 1.3 V the
-rect bench itself has not settled (run S1).
+rect bench itself had not settled (run S0).
 
 The time from an empty rail to power-good is the integral of C dV over
 Iout(V) less the monitor's current, from 0 V to the rising threshold, plus
@@ -936,8 +948,9 @@ project. The faults are listed in the following table.
    * - match_ca_short
      - one side of C_a is typed a decade short, so C_a is 0.3 pF
      - row model_iout, because the model holds the match as designed
-   * - mirror_feed
-     - the mirrored half of each drawn stage loses its rfp and rfn swap
+   * - plain_landing
+     - the two plain stages of the drawn core lose the Metal5 strip that
+       joins each feed landing to the bottom plate of C1 or C2
      - the comparison of the extracted netlist with the schematic, which
        the sign-off reports as an error and not as a failure (see below)
 
@@ -957,20 +970,16 @@ which ``make check`` prints. They are listed in the following table.
    * - Item
      - State
    * - rect_m10, core_m10
-     - 9.27 uA at ff_hot against 12 uA, after three recorded attempts;
-       11.98 uA with eight stages in a hand run
-   * - rect_m14
-     - 0.49 uA at ss_cold against 1.0 uA, after three recorded attempts;
-       2.00 uA with the stack preset scaled from the drive (run D1)
+     - 11.70 uA at ff_hot against 12 uA (run S1), where the core turns
+       28 % of the RF power that reaches it into output, against 32 % at
+       tt
    * - eff_0v8
-     - 10.6 % at ss_cold against 12 %; a core of eight stages gave 13.1 %
-       in hand runs, which needs the core redrawn
+     - 11.0 % at ff_hot against 12 % (run S1)
    * - eff_1v3
-     - 1.9 % at ff_hot against 12 %, unsettled; after three recorded
-       attempts at most 8.96 % after 3600 RF cycles
+     - 10.6 % at ff_hot against 12 % (run S1), settled
    * - rect_settled
-     - input and output currents differ by up to 2.95 % at -14 dBm, after
-       three recorded attempts
+     - input and output currents differ by up to 3.59 % at -14 dBm after
+       800 RF cycles, while the pump tiles and rails still charge
    * - rect_core LVS
      - the sign-off tool cannot read the isolbox in the schematic; the
        extracted netlist matches the schematic and a test compares the
@@ -984,23 +993,19 @@ which ``make check`` prints. They are listed in the following table.
      - the reference moves 28.6 mV from 0.8 to 1.3 V at tt, after three
        recorded attempts; biased cascodes cut it to 2.9 mV but left vref
        46 mV low
-   * - rect_rf_off_drain
-     - the gate rails drain the storage for about 100 us after the RF
-       stops (row rect_leak), after three recorded attempts at a fixed
-       bleed, each of which cost output at ss_cold and -14 dBm
+   * - rect_leak, rect_rf_off_drain
+     - 920 to 1808 nA drawn from a held 1.3 V output 5 us after the RF
+       stops, against 50 nA (run S1), because rect_bias still feeds the
+       gate rails from the output with the RF off
    * - rect_settling_proof
-     - from presets of the gate rails at 0.6 and 1.4 of the bench's, every
-       rect row at ss_cold gives figures 67 to 182 % apart (run H5), so no
-       rect figure is a proven steady state
-   * - rect_leak
-     - 420 to 8793 nA drawn from a held 1.3 V output 5 us after the RF
-       stops, against 50 nA (run H4)
+     - with the pump tiles preset at 0.6 and 1.4 of the bench's steps,
+       rect_m10 at ss_cold gives 13.08 and 15.13 uA and rect_m14 1.93 and
+       3.31 uA after 800 RF cycles (run H5), so the figures at ss_cold are
+       not proven steady
    * - ci_time
-     - a whole CI run took 52 minutes against the 30 minutes aimed at,
-       after three recorded attempts
-   * - charge_up_check
-     - three runs of the whole circuit on 20 pF stayed below the
-       threshold where the model reached power-good (section 7.6)
-   * - model_low_power
-     - the model reads 12.0 % against 13.8 % into 1.3 V at tt, after three
-       recorded attempts
+     - a whole CI run took 140 minutes and 647 processor-minutes on 8
+       cores, most of it the three chain runs, against 30 minutes and 180
+       processor-minutes aimed at
+   * - charge_up_check, model_low_power
+     - the model's tables were not run again on the mended core, nor was
+       the whole circuit run from an empty rail

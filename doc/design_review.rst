@@ -598,3 +598,10 @@ not built.
      - Not fixed. The cause is not isolated. Mirrors with matched drain
        voltages are proposed, to be checked once RR22 is fixed.
      - Prototype runs of the review.
+   * - RR30
+     - From the RF-off state the replica-fed gate rails start at rest; at
+       ss_cold the chain missed power-good within 2 us.
+     - blocking
+     - Diode-set rails fed by rect_bias between pump tiles; auxiliary
+       end-stage devices.
+     - Rows chain_rest_pg, chain_rest_close, chain_rest_closings.

@@ -691,3 +691,88 @@ bench, it says so.
      - Rejected in this form. The circuit has more than one operating
        point, and the blocker's drive depends on the bias of the tiles
        that it borrows from.
+   * - chain
+     - From the RF-off state, with only the storage, pg, pgb and the stage
+       nodes preset (rows chain_rest_pg, chain_rest_close and
+       chain_rest_closings, ``signoff sim`` of the chain on the extracted
+       core of the replica-fed stage, 2026-12-27), power-good did not
+       assert within the 2 us run at ss_cold. It took 1.648 us at tt and
+       1.024 us at ff_hot, and the switch closed at 1.941 and 1.275 us.
+       The gate rails of that stage were fed only by unloaded replica
+       stages through 50 fF couplers, so they started at rest and moved on
+       nanoamperes. The earlier chain runs had started them at the RF-on
+       offsets of the stack preset, a state that no run showed the circuit
+       reaching.
+     - The stage's gate bias was replaced (next entry). The chain bench
+       now presets only the storage, pg, pgb and the stage nodes, and every
+       other node starts at its operating point with the RF off. From that
+       start the mended core's whole circuit asserted power-good at 1.310,
+       1.346 and 1.083 us and closed once at 1.577, 1.667 and 1.331 us at
+       tt, ss_cold and ff_hot (CI run of 2026-12-27, extracted core).
+   * - rect_core stage
+     - The stage that replaced it, run as a reference netlist of the core
+       without wiring behind the match (C_a 1.2 pF, C_n 0.8 pF), from a
+       preset of the stage and pump nodes (hand runs, schematic). Every
+       gate rail is set by a diode of the main device's type (NMOS
+       0.5/0.5 um above the stage's low rail, PMOS 0.5/0.13 um below its
+       high rail) at about 25 nA from rect_bias. The reference of
+       rect_bias, about 50 nA through 20 Mohm of rhigh, runs between two
+       all-PMOS pump tiles above the output and two all-NMOS pump tiles
+       below ground, which are CCDD stages themselves and so follow the
+       drive. Stages 1 to 4 carry an auxiliary NMOS peak device and stages
+       7 to 9 an auxiliary PMOS clamp, whose gates are biased from the
+       neighbouring stage's rail, so that the stack conducts before its
+       own rails are up. Into 1.0 V it gave 17.9, 18.9 and 15.4 uA at tt,
+       ss_cold and ff_hot at -10 dBm, 4.2, 4.1 and 3.0 uA at -14 dBm and
+       1.03, 0.96 and 0.16 uA at -16 dBm.
+     - Kept as the stage of the core, in the cells ccdd_stage,
+       ccdd_stage_lo, ccdd_stage_hi, ccdd_ext_hi, ccdd_ext_lo and
+       rect_bias, and drawn.
+   * - rect_core stage
+     - Presets of the pump tiles at 0.6 and 1.4 of the bench's converged
+       within about 1 us at ff_hot and -10 dBm, but at ss_cold and
+       -14 dBm the two runs were still apart after several microseconds
+       (hand runs, schematic). There the pump below ground is weak, the
+       PMOS rail of stage 1 is starved and stage 1 held about 26 mV. A
+       third pump tile below ground, wider pump tiles and 10 Mohm instead
+       of 20 Mohm in the reference of rect_bias did not remove the slow
+       part.
+     - Not fixed. The bracketing runs of ``make bracket`` at ss_cold stay
+       outside CI, and rect_settling_proof stays open.
+   * - match
+     - On the drawn core each line carries 144 fF to ground and about
+       110 fF to the core's inner nodes (``make layout``). With the match
+       solved on the schematic (C_a 1.2 pF, C_n 0.8 pF, 200 kohm return)
+       the extracted core gave 4.57 uA at tt, -10 dBm and 1.0 V. A sweep
+       of C_a from 0.6 to 3.0 pF and C_n from 0.05 to 0.8 pF in copies of
+       the rect deck of 600 RF cycles (hand runs, extracted core) peaked at
+       C_a 3.0 pF and C_n 0.05 pF with 13.45 uA, 41.8% of the available
+       power reaching the core. With the rhigh return of 22 kohm at those
+       values, the input and output currents of the same deck were still
+       1.6% apart after 800 RF cycles, against 0.1% after 600 with
+       200 kohm.
+     - C_a 3.0 pF and C_n 0.05 pF, with the return raised to 200 kohm
+       (rhigh of 68 um).
+   * - rect_core stage
+     - The mended core, drawn and extracted, behind the re-solved match, in
+       copies of the rect deck with window measures added (800 RF cycles,
+       hand runs, 2026-12-27): 13.47, 14.68 and 11.70 uA into 1.0 V at tt,
+       ss_cold and ff_hot at -10 dBm, 2.63, 2.73 and 1.77 uA at -14 dBm,
+       12.3, 13.2 and 11.0% into 0.8 V and 13.0, 14.6 and 10.6% into
+       1.3 V. At ff_hot 41% of the available power reaches the core, as at
+       tt, but the core turns only 28% of it into output, against 32% at
+       tt. With the RF stopped the rect_leak transient still reads 920 to
+       1808 nA after 5 us, because rect_bias keeps feeding the rails from
+       the output.
+     - rect_m14 is met at every corner. rect_m10, eff_0v8 and eff_1v3 stay
+       unmet at ff_hot and rect_leak at every corner.
+   * - rect_core stage
+     - The bracketing runs of ``make bracket`` on the extracted mended core
+       at ss_cold (pump tiles preset at 0.6 and 1.4 of the bench's steps,
+       800 RF cycles, 2026-12-27) gave 13.08 and 15.13 uA at -10 dBm and
+       1.93 and 3.31 uA at -14 dBm, each read as settled by rect_settle.
+       Copies of the -10 dBm pair run for 2400 RF cycles (hand runs) read
+       14.02 and 14.77 uA, the gap shrinking with a time constant of about
+       0.8 us.
+     - Not fixed. The ss_cold figures stand between their bracket's ends,
+       and rect_settling_proof stays open.

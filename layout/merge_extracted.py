@@ -10,9 +10,10 @@ import klayout.db as db
 PORTS     = "rfp rfn vout vss"
 SUBSTRATE = "vss"
 
-# Metal1 to Metal3 with their vias, and the net labels on Metal2
-WIRING = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0)]
-LABELS = (10, 25)
+# Metal1 to Metal4 with their vias, and the label layers of Metal2 and
+# Metal4 with the index in WIRING of the metal that each names
+WIRING = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]
+LABELS = [((10, 25), 2), ((50, 25), 6)]
 
 # Centre line of an isolbox's contact ring, inside its outer edge (um)
 RING_INSET = 0.51
@@ -24,12 +25,12 @@ def wiring(gds):
     top = layout.top_cell()
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = [l2n.make_layer(layout.layer(*pair), f"w{n}") for n, pair in enumerate(WIRING)]
-    labels = l2n.make_text_layer(layout.layer(*LABELS), "labels")
     for lower, upper in zip(layers, layers[1:]):
         l2n.connect(lower, upper)
     for layer in layers:
         l2n.connect(layer)
-    l2n.connect(layers[2], labels)
+    for number, (pair, metal) in enumerate(LABELS):
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*pair), f"labels{number}"))
     l2n.extract_netlist()
     return layout, top, l2n, layers[0]
 
@@ -80,8 +81,8 @@ def resistor_bodies(ext):
 
 
 def hierarchical(node):
-    """x3_nbias as x3.nbias, the name a bench reaches through the stage."""
-    return re.sub(r"^(x\d+)_", r"\1.", node)
+    """x3_gn1 as x3.gn1, the name a bench reaches through the stage."""
+    return re.sub(r"^(x\d+|xe\d+|xf\d+|xbias)_", r"\1.", node)
 
 
 def main(magic_netlist, gds, target):

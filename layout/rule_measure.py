@@ -140,10 +140,12 @@ def wide_line_space(layout, cell, layer, wider_um, run_um, search_um):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None
-    pairs = metal.separation_check(
-        wide, round(search_um/dbu), False, db.Metrics.Euclidian, None,
-        round(run_um/dbu) + 1, None)
-    distances = [pair.distance() for pair in pairs.each()]
+    # The separation check skips a wide line facing another wide line, so
+    # the wide lines are also checked against each other.
+    reach, run = round(search_um/dbu), round(run_um/dbu) + 1
+    pairs = [*metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, run, None).each(),
+             *wide.space_check(reach, False, db.Metrics.Euclidian, None, run, None).each()]
+    distances = [pair.distance() for pair in pairs]
     if not distances:
         return math.inf
     return min(distances)*dbu

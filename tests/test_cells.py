@@ -55,7 +55,8 @@ def foreign_elements(paths):
 
 def test_netlists_present():
     built = {path.stem for path in (ROOT / "build" / "cells").glob("*.spice")}
-    assert {"match", "ccdd_stage", "vref", "divider", "comp", "load_switch"} <= built
+    assert {"match", "ccdd_stage", "ccdd_stage_lo", "ccdd_stage_hi", "ccdd_ext_hi", "ccdd_ext_lo",
+            "rect_bias", "vref", "divider", "comp", "load_switch"} <= built
 
 
 def test_kit_devices_only():

@@ -3,31 +3,75 @@
 # ----------------------------------------------------------------------------
 # signoff cannot read an isolbox in the schematic, so its LVS does not run on
 # the core. These checks stand in for the parts that its pex comparison of
-# the merged netlist leaves out: the isolbox sizes and nets, and a planted
-# feed swap in the layout script.
+# the merged netlist leaves out: the isolbox sizes and nets, and the coupling
+# caps on each feed, with a planted feed fault in the layout script.
 import collections
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT      = pathlib.Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "layout" / "rect_core.spice"
-STAGE = ROOT / "build" / "cells" / "ccdd_stage.spice"
-STAGES = 9
+CORE      = ROOT / "cells" / "rect_core.spice"
+LEAVES    = ["ccdd_stage", "ccdd_stage_lo", "ccdd_stage_hi", "ccdd_ext_hi", "ccdd_ext_lo", "rect_bias"]
+FEEDS     = ("rfp", "rfn")
+FAULT     = ROOT / "tests" / "faults" / "plain_landing.patch"
 
 
-def devices(path, model):
-    found = []
+# ---------------------------------------------------------------- netlists
+
+def cards(path):
+    """Lines of a netlist with continuations joined."""
+    joined = []
     for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0][0] in "xX":
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        if nets and nets[-1] == model:
-            sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            found.append((nets[:-1], sizes))
-    return found
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def split(card):
+    words = card.split()
+    nets = [word for word in words[1:] if "=" not in word]
+    sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return words[0], nets[:-1], nets[-1], sizes
+
+
+def leaf(name):
+    """Ports and devices of a leaf netlist that xschem wrote."""
+    ports, devices = None, []
+    for card in cards(ROOT / "build" / "cells" / f"{name}.spice"):
+        header = re.match(r"^\**\.subckt\s+\S+\s+(.*)", card, re.I)
+        if header:
+            ports = header[1].split()
+        elif card[:1].lower() == "x":
+            devices.append(split(card))
+    return ports, devices
+
+
+def schematic():
+    """The core's devices flattened to its own nets, as (nets, model, sizes)."""
+    leaves = {name: leaf(name) for name in LEAVES}
+    flat, inside = [], False
+    for card in cards(CORE):
+        if card.lower().startswith(".subckt rect_core"):
+            inside = True
+        elif card.lower().startswith(".ends"):
+            inside = False
+        elif inside and card[:1].lower() == "x":
+            instance, nets, model, _ = split(card)
+            ports, devices = leaves[model]
+            outer = dict(zip(ports, nets))
+            for _, inner, kind, sizes in devices:
+                flat.append(([outer.get(net, f"{instance}.{net}") for net in inner], kind, sizes))
+    return flat
+
+
+def drawn(path=EXTRACTED):
+    return [split(card)[1:] for card in cards(path) if card[:1].lower() == "x"]
 
 
 def microns(text):
@@ -37,13 +81,21 @@ def microns(text):
     return round(float(text)*1e6, 3)
 
 
-def isolbox_sizes(path):
+def isolboxes(devices):
     return collections.Counter(
-        (microns(sizes["l"]), microns(sizes["w"])) for _, sizes in devices(path, "isolbox"))
+        (*nets, microns(sizes["l"]), microns(sizes["w"])) for nets, model, sizes in devices if model == "isolbox")
 
 
-def feed_plates(path):
-    return collections.Counter(nets[0] for nets, _ in devices(path, "cap_cmim") if nets[0] in ("rfp", "rfn"))
+def feed_plates(devices):
+    """For each feed, its cap_cmim plates as (plate, area in um2)."""
+    plates = {feed: collections.Counter() for feed in FEEDS}
+    for nets, model, sizes in devices:
+        if model == "cap_cmim":
+            area = round(microns(sizes["w"]) * microns(sizes["l"]), 1)
+            for role, net in zip(("top", "bottom"), nets):
+                if net in FEEDS:
+                    plates[net][(role, area)] += 1
+    return plates
 
 
 def build_layout(root):
@@ -54,33 +106,30 @@ def build_layout(root):
 
 # ---------------------------------------------------------------- isolboxes
 
-def test_isolbox_sizes_match_schematic():
-    stage = isolbox_sizes(STAGE)
-    drawn = isolbox_sizes(EXTRACTED)
-    assert sum(stage.values()) == 2
-    assert drawn == collections.Counter({size: count*STAGES for size, count in stage.items()})
-
-
-def test_isolbox_wells_on_their_own_rails():
-    # every p-well sits on a stage's low rail or its PMOS gate rail, and
-    # every ring on a stage's high rail
-    lows = {"vss"} | {f"n{k}" for k in range(1, STAGES)}
-    highs = {f"n{k}" for k in range(1, STAGES)} | {"vout"}
-    for (well, ring, bulk), _ in devices(EXTRACTED, "isolbox"):
-        assert bulk == "vss"
-        assert ring in highs
-        assert well in lows or well.endswith(".pbias")
+def test_isolboxes_match_schematic():
+    # every isolbox of the stages, the ccdd_ext_lo tiles and the bias, with
+    # its well, ring and bulk net and its drawn l and w
+    wanted = isolboxes(schematic())
+    assert sum(wanted.values()) == 12
+    assert isolboxes(drawn()) == wanted
 
 
 # ---------------------------------------------------------------- feeds
 
-def test_feeds_carry_equal_plates():
-    plates = feed_plates(EXTRACTED)
-    assert plates["rfp"] == plates["rfn"] > 0
+def test_feeds_carry_equal_bottom_plates():
+    plates = feed_plates(drawn())
+    counts = [sum(plates[feed].values()) for feed in FEEDS]
+    assert counts[0] == counts[1] > 0
+    assert not any(role == "top" for feed in FEEDS for role, _ in plates[feed])
 
 
-def test_mirror_feed_fault_is_seen(tmp_path):
-    # planted case: the layout patch that drops the feed swap of the mirror
+def test_feed_plates_match_schematic():
+    assert feed_plates(drawn()) == feed_plates(schematic())
+
+
+def test_planted_feed_fault_is_seen(tmp_path):
+    # planted case: the layout patch that leaves the landings of the plain
+    # stages apart from their branch couplers
     for item in ("layout", "cells"):
         shutil.copytree(ROOT / item, tmp_path / item)
     for item in ("Makefile", "requirements.txt"):
@@ -88,7 +137,6 @@ def test_mirror_feed_fault_is_seen(tmp_path):
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "venv").symlink_to(ROOT / "build" / "venv")
 
-    patch = ROOT / "tests" / "faults" / "mirror_feed.patch"
-    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    plates = feed_plates(build_layout(tmp_path))
-    assert plates["rfp"] != plates["rfn"]
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(FAULT)], check=True)
+    plates = feed_plates(drawn(build_layout(tmp_path)))
+    assert plates != feed_plates(schematic())

@@ -45,7 +45,7 @@ def hand_solution(load, pin_dbm, cap_scale):
     y_spiral = 1 / (6.3 + 1j * OMEGA * 7.1e-9) + 1j * OMEGA * 0.014e-12
     y_leg_p = 1 / (2.0e3 + 1 / (1j * OMEGA * 0.15e-12))
     y_leg_n = 1 / (2.7e3 + 1 / (1j * OMEGA * 0.09e-12))
-    y_n = 1j * OMEGA * (c_n + wiring) + 1 / 22.34e3
+    y_n = 1j * OMEGA * (c_n + wiring) + 1 / 220.5e3
 
     # unknowns rf_in, rfp, rfn; the source enters as peak / 50 at rf_in
     equations = np.array([

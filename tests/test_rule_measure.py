@@ -130,6 +130,13 @@ def test_metal3_wide_space(tmp_path):
     assert figures(keep)["m3_e_space_um"] == (pytest.approx(0.24, abs=0.001), True)
 
 
+def test_two_wide_lines_face_each_other(tmp_path):
+    fail = draw(tmp_path / "a.gds", [(M3, 0, 0, 0.5, 5), (M3, 0.73, 0, 1.23, 5)])
+    keep = draw(tmp_path / "b.gds", [(M3, 0, 0, 0.5, 5), (M3, 0.74, 0, 1.24, 5)])
+    assert figures(fail)["m3_e_space_um"] == (pytest.approx(0.23, abs=0.001), False)
+    assert figures(keep)["m3_e_space_um"] == (pytest.approx(0.24, abs=0.001), True)
+
+
 def test_metal2_very_wide_space(tmp_path):
     fail = draw(tmp_path / "a.gds", [(M2, 0, 0, 12, 12), (M2, 12.5, 0, 13, 12)])
     keep = draw(tmp_path / "b.gds", [(M2, 0, 0, 12, 12), (M2, 12.7, 0, 13.2, 12)])

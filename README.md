@@ -31,7 +31,8 @@ the rectifier below comes from its extracted netlist: Magic's capacitance
 extraction of the layout, merged with the isolboxes by `make layout`. The
 monitor, the match and the reference are schematics with the kit's junction
 areas and estimated wire loads. Every figure was simulated by `signoff run
-signoff/aleth.toml` on a fresh clone on 2026-12-25. The corners are tt
+signoff/aleth.toml` on a fresh clone on 2026-12-27 unless its note says
+otherwise. The corners are tt
 (1.2 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.3 V, 70 C). Figures that
 miss a limit are listed in signoff/pending. The datasheet,
 doc/datasheet.rst, describes the IP for its user, with its curves, the
@@ -41,10 +42,10 @@ The specification's rows are given first, with the figure of each corner.
 
 | Row                          | Condition                         | Limit          | tt               | ss_cold          | ff_hot           | View      | Bench      |
 | ---------------------------- | --------------------------------- | -------------- | ---------------- | ---------------- | ---------------- | --------- | ---------- |
-| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 14.91 uA         | 12.58 uA         | 9.27 uA          | extracted | rect       |
-| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 2.24 uA          | 0.49 uA          | 2.53 uA          | extracted | rect       |
-| eff_m10 (stretch)            | -10 dBm into 1.0 V, tt            | >= 30 %        | 14.9 %           |                  |                  | extracted | rect       |
-| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.37 uA          | 0.03 uA          | 0.57 uA          | extracted | rect       |
+| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 13.47 uA         | 14.68 uA         | 11.70 uA         | extracted | rect       |
+| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 2.63 uA          | 2.73 uA          | 1.77 uA          | extracted | rect       |
+| eff_m10 (stretch)            | -10 dBm into 1.0 V, tt            | >= 30 %        | 13.5 %           |                  |                  | extracted | rect       |
+| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.30 uA          | 0.45 uA          | -0.34 uA         | extracted | rect       |
 | monitor_iq                   | 1.2 V, 27 C                       | <= 100 nA      | 49.7 nA          |                  |                  | schematic | monitor_iq |
 | vrise                        | 1 ms ramp                         | 0.98 to 1.22 V | 1.100 V          | 1.096 V          | 1.101 V          | schematic | ramp_slow  |
 | vrise_mc                     | 30 mismatch samples               | 0.98 to 1.22 V | 1.080 to 1.136 V | 1.079 to 1.133 V | 1.080 to 1.137 V | schematic | ramp_slow  |
@@ -54,17 +55,19 @@ The specification's rows are given first, with the figure of each corner.
 | ramp_fast closings, openings | 10 us up, 1 ms down               | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | schematic | ramp_fast  |
 | ramp_fast_vclose             | storage at the closing            | >= 0.98 V      | 1.299 V          | 1.299 V          | 1.299 V          | schematic | ramp_fast  |
 | ref_start                    | after a 10 us and a 1 ms ramp     | >= 1 nA        | 5.01 nA          | 3.00 nA          | 10.68 nA         | schematic | ref_start  |
-| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.402 us         | 1.453 us         | 1.537 us         | extracted | chain      |
-| chain_pg                     | as above                          | <= 2 us        | 1.121 us         | 1.132 us         | 1.264 us         | extracted | chain      |
+| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.577 us         | 1.667 us         | 1.331 us         | extracted | chain      |
+| chain_pg                     | as above                          | <= 2 us        | 1.310 us         | 1.346 us         | 1.083 us         | extracted | chain      |
 | chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | 1.21 % (1)       |                  |                  | extracted | model      |
+| model_iout                   | model against transistors         | <= 10 %        | 3.22 % (1)       |                  |                  | extracted | model      |
 
-(1) From `signoff sim signoff/aleth.toml model --corner tt` on 2026-12-26,
-with the bench's four drives. Its transistor run gave the rect_m10 figure
-above exactly.
+(1) From `signoff sim signoff/aleth.toml model --corner tt` on 2026-12-27,
+with the bench's four drives: 13.91 uA from the model against 13.47 uA from
+its transistor run, which is the rect_m10 figure above.
 
 In the chain the rectifier is the extracted core and the monitor is the
-schematic. The drawn core also passes its own configuration,
+schematic. The chain presets only the storage, pg, pgb and the stage nodes
+at their shares of the storage, and every other node, the gate rails
+included, starts at its operating point with the RF off. The drawn core also passes its own configuration,
 signoff/rect_core.toml, on DRC (zero errors) and on the extracted netlist's
 comparison with the schematic, and its row core_m10 gives the same figures
 as rect_m10. LVS is left open there because signoff cannot read an isolbox
@@ -76,51 +79,43 @@ switch.
 
 | Row                   | Condition                             | Limit          | tt       | ss_cold  | ff_hot   | View      | Bench        |
 | --------------------- | ------------------------------------- | -------------- | -------- | -------- | -------- | --------- | ------------ |
-| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 13.6 %   | 10.6 %   | 11.0 %   | extracted | rect         |
-| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 13.8 %   | 14.2 %   | 1.9 %    | extracted | rect         |
-| rect_leak (2)         | held 1.3 V, 5 us after the RF stops   | <= 50 nA       | 2353 nA  | 420 nA   | 8793 nA  | extracted | rect_leak    |
-| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.41 %  | -0.24 %  | 0.00 %   | extracted | rect         |
-| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | -2.40 %  | -1.63 %  | -2.95 %  | extracted | rect         |
+| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 12.3 %   | 13.2 %   | 11.0 %   | extracted | rect         |
+| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 13.0 %   | 14.6 %   | 10.6 %   | extracted | rect         |
+| rect_leak (2)         | held 1.3 V, 5 us after the RF stops   | <= 50 nA       | 1179 nA  | 920 nA   | 1808 nA  | extracted | rect_leak    |
+| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.13 %  | 0.02 %   | -0.57 %  | extracted | rect         |
+| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | -1.82 %  | -3.59 %  | -3.29 %  | extracted | rect         |
 | vref_corner           | reference with the rail at 1.1 V      | 438.7 to 484.9 mV | 461.8 mV | 459.2 mV | 457.5 mV | schematic | ref_dc    |
 | hyst_ron              | on-resistance against its segment     | <= 1 %         | 0.22 %   | 0.17 %   | 0.34 %   | schematic | hyst_switch  |
 | hyst_leak             | off-leakage against string current    | <= 1 %         | 0.016 %  | 0.001 %  | 0.42 %   | schematic | hyst_switch  |
 | ramp_fed_closings     | 1 ms ramp through 10 kohm             | 1              | 1        | 1        | 1        | schematic | ramp_fed     |
 | ramp_reclose_closings | rail raised again after opening       | 2              | 2        | 2        | 2        | schematic | ramp_reclose |
 | ramp_reclose_v        | storage at the second closing         | 0.98 to 1.22 V | 1.101 V  | 1.097 V  | 1.101 V  | schematic | ramp_reclose |
+| chain_rest_pg         | the chain's run, from the RF-off state | <= 2 us       | 1.310 us | 1.346 us | 1.083 us | extracted | chain        |
+| chain_rest_close      | the same                              | <= 2 us        | 1.577 us | 1.667 us | 1.331 us | extracted | chain        |
+| chain_rest_closings   | the same                              | 1              | 1        | 1        | 1        | extracted | chain        |
 | chain_rf_off          | preset held, RF off                   | 0 closings     | 0        | 0        | 0        | extracted | chain        |
 
-(2) From `signoff sim signoff/aleth.toml rect_leak --corner C` at each
-corner on 2026-12-26. The bench runs 400 RF cycles at -10 dBm from the
-stack preset into the held output, stops the RF with a four-cycle edge and
-reads the current drawn from the output over the sixth microsecond after
-that. One microsecond after the RF stops it reads 3802, 476 and 13028 nA.
-The gate rails keep their RF-on offsets for about 100 us, so the row is
-unmet at every corner. The operating point that the bench solved before
-gave 1.66, 0.22 and 42.7 nA, which is the drain after the rails have
-decayed.
+(2) The bench runs 400 RF cycles at -10 dBm from the stack preset into the
+held output, stops the RF with a four-cycle edge and reads the current
+drawn from the output over the sixth microsecond after that. One
+microsecond after the RF stops it reads 1394, 1179 and 1933 nA. With the
+RF off the pump tiles collapse onto the ends of the stack, but rect_bias
+still feeds every gate rail from the output, so the rails keep their
+offsets and the row is unmet at every corner.
 
-The rect bench also splits the efficiency. At tt and -10 dBm 36.0% of the
-available power reaches the core (eff_match_pct) and the core turns 41.4%
-of that into output power (eff_rect_pct). At ff_hot the share reaching the
-core is 36.8% and the core keeps only 25.2%, because the PMOS gates, which
-carry one stage voltage of static forward bias, conduct backwards at 70 C.
-At -14 dBm the match, tuned at -10 dBm, passes only 4.3% of the power at
-ss_cold, which is why rect_m14 misses there. On the schematic the same core
-gave 1.10 uA at ss_cold and -14 dBm.
-
-The rows at 1.3 V and ff_hot are not settled after 1200 RF cycles. A longer
-run of the schematic rose from 9.2 uA at 1200 cycles to 11.1 uA at 2400,
-while the settling figures already read within 1%, so eff_1v3 at ff_hot
-reads low. This, and the drain of the storage in the first 100 us after
-the RF stops, are findings of the review of the changed stage
-(doc/design_review.rst, section 3) and are listed as pending.
+The rect bench also splits the efficiency. At tt and -10 dBm 41.7% of the
+available power reaches the core (eff_match_pct) and the core turns 32.4%
+of that into output power (eff_rect_pct). At ff_hot 41.3% reaches the core
+and the core keeps 28.4%, which is why rect_m10, eff_0v8 and eff_1v3 miss
+there. The match was re-solved on the drawn core, whose lines each carry
+144 fF to ground (doc/failures.rst).
 
 On the 10 us ramp the start-up flag of the reference holds the switch open
 until the rail has reached 1.3 V, which is why ramp_fast closes near the
 top of the rail. The chain presets the storage 30 mV below the threshold
 that it measures on its own 1 ms ramp (1.100 V at tt, 1.096 V at ss_cold,
-1.101 V at ff_hot). Within the chain's 2 us the storage peaks at 1.28 V
-at tt, 1.30 V at ss_cold and 1.20 V at ff_hot. The open-circuit output of
+1.101 V at ff_hot). Within the chain's 2 us the storage peaks at 1.33 V
+at tt, 1.29 V at ss_cold and 1.38 V at ff_hot. The open-circuit output of
 nine stages is higher, and no shunt clamp is built yet. The monitor draws 109 nA at
 ff_hot and 1.2 V (`signoff sim` with the corner set by hand), a corner that
 the quiescent-current row does not name.
@@ -143,37 +138,31 @@ ss_cold.
 
 ### 1.1 Settling of the rect figures
 
-`make bracket` runs every rect row at ss_cold, the slowest corner, with the
-RF-derived offsets of the stack preset (gate rails, replica and coupling
-nodes) at 0.6 and 1.4 of the bench's own, and prints how far the two
-figures lie apart. Its run of 2026-12-26 on the extracted core took
-13.5 minutes.
+The rect bench starts the stage nodes at their shares of the held output
+and the four pump tiles beyond the ends of the stack at steps of 0.82 of
+the source peak. Every other node, the gate rails and rect_bias included,
+starts at its operating point. It runs 800 RF cycles and averages the last
+40. At tt, -10 dBm and 1.0 V the output read 13.22, 13.40, 13.46 and
+13.47 uA after 200, 400, 600 and 800 cycles, with the input current within
+0.2% of it from 400 cycles on (a copy of the deck with window measures).
 
-| Row      | Figure   | Preset 0.6 | Preset 1.4 | Apart   |
-| -------- | -------- | ---------: | ---------: | ------: |
-| rect_m10 | iout_ua  | 5.855      | 15.859     | 92.2 %  |
-| rect_m14 | iout_ua  | 0.0819     | 1.753      | 182.1 % |
-| rect_m16 | iout_ua  | 0.0095     | 0.148      | 175.8 % |
-| eff_0v8  | eff_pct  | 4.844      | 14.573     | 100.2 % |
-| eff_1v3  | eff_pct  | 7.034      | 14.129     | 67.1 %  |
+`make bracket` runs every rect row at ss_cold, the slowest corner, with
+the pump tiles preset at 0.6 and 1.4 of the bench's steps. Its rect_m10
+and rect_m14 runs of 2026-12-27 on the extracted core follow.
 
-For rect_m10 and eff_0v8 both runs read settled by rect_settle and
-rect_settled (within 0.5%), so neither figure proves a steady state. The
-gate rails are fed only by unloaded replica stages and settle on leakage
-over tens to hundreds of microseconds. Every rect figure in this README therefore describes the
-bench's preset as much as the core, and rect_settling_proof stays in
-signoff/pending. The stages tried so far to replace the replicas are
-recorded in doc/failures.rst.
+| Row      | Figure  | Preset 0.6 | Preset 1.0 (rect) | Preset 1.4 | Apart  |
+| -------- | ------- | ---------: | ----------------: | ---------: | -----: |
+| rect_m10 | iout_ua | 13.08      | 14.68             | 15.13      | 14.6 % |
+| rect_m14 | iout_ua | 1.93       | 2.73              | 3.31       | 52.6 % |
 
-Hand runs of the schematic on 2026-12-26 with a balanced drive point to
-the replacement (doc/design_review.rst, section 6). Gate rails set by
-diodes of the main devices' type at a fixed current serve all three
-corners with one setting, a PMOS blocker between the stack and the output
-stops the drain once the RF stops, and at -14 dBm the stack needs ten to
-twelve stages rather than eight. The rails' currents must come from
-beyond both ends of the stack, and the two prototypes that took them from
-small pumps there had more than one operating point, so the core is not
-yet changed.
+Both runs of each row read settled by rect_settle (within 0.33%), so the
+bench's own settling figures do not prove a steady state at ss_cold. Copies
+of the rect_m10 pair run for 2400 RF cycles closed to 14.02 and 14.77 uA,
+with the gap shrinking by a time constant of about 0.8 us. At ss_cold the
+pump tile below ground and the PMOS rail of stage 1 come up over several
+microseconds (doc/failures.rst), so rect_settling_proof stays in
+signoff/pending. At -10 dBm both ends of the bracket meet rect_m10 at
+ss_cold, and at -14 dBm both meet rect_m14.
 
 ### 1.2 Crossing run
 
@@ -182,8 +171,11 @@ which CI does not run, at sf and fs (27 C), ss at 70 C (ss_hot) and ff at
 0 C (ff_cold). The kit's resistor and capacitor libraries have only
 typical, best and worst cases, so sf and fs take the typical ones. Every
 row passed in the run of 2026-12-25 (`signoff run
-signoff-crossings/crossings.toml -j 2`). The rectifier figures come from
-the extracted core, the others from the schematic.
+signoff-crossings/crossings.toml -j 2`), on the earlier core with
+replica-fed gate rails that started at their RF-on offsets. The crossing
+run has not been repeated on the mended core, so its two rectifier rows,
+cross_rect_m10 and cross_rect_leak, describe the earlier core. The other
+figures come from the schematic of the monitor, which is unchanged.
 
 | Row             | Condition                       | Limit          | sf       | fs       | ss_hot           | ff_cold          |
 | --------------- | ------------------------------- | -------------- | -------- | -------- | ---------------- | ---------------- |
@@ -207,7 +199,7 @@ vref 46 mV low, so they wait for the stage densities to be resized
 was retrimmed to centre the rising threshold at 1.10 V, one of 30 samples
 at ss_hot rose to 1.2203 V. The cross_rect_leak figures come from the
 operating point that the rect_leak bench solved before it became a
-transient, and the crossing run has not been repeated since.
+transient.
 
 ## 2. Ports
 
@@ -247,7 +239,7 @@ The other targets are listed in the following table.
 | `make compare`     | the model beside the rectifier rows of the last sign-off run of aleth                   |
 | `make plots`       | writes the datasheet's curves into doc/                                                 |
 | `make chain-empty` | the whole circuit from an empty 20 pF rail at tt, many hours                            |
-| `make bracket`     | every rect row at ss_cold from two presets of the gate rails, outside CI                |
+| `make bracket`     | every rect row at ss_cold from two presets of the pump tiles, outside CI                |
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP
 OSDI models, xschem, Magic and KLayout's Python module, with the kit at
@@ -258,18 +250,25 @@ item is listed in signoff/pending, which the check prints.
 
 ### 3.1 Drawn core
 
-layout/rect_core.py draws one stage from the kit's PCells and places nine
-identical 38.5 um tiles, with the two halves of each stage mirrored. rfp
-and rfn run on TopMetal2 over their own capacitor columns, so every stage
-sees the same feed. Each stage has its isolboxes and its substrate ties.
-No end dummies are drawn, so the first and last tiles see other
-surroundings than the inner ones. Magic cannot extract an isolbox, so
-layout/merge_extracted.py adds the
-isolboxes, read from the drawing, to Magic's capacitance extraction.
-layout/rule_measure.py measures LU.b and the wide-line spacing on the GDS.
-On the drawn core the largest distance from N+ in the p-well to a p-well
-tie is 7.2 um against 20 um, and the only wide lines with a neighbour
-within ten times their rule are on Metal2, 1.70 um apart against 0.24 um.
+layout/rect_core.py draws the core from the kit's PCells as thirteen tiles
+stacked from below ground to above the output: two ccdd_ext_lo pump tiles
+of 23.5 um, nine stage tiles of 33 um (x1 to x4 with the auxiliary NMOS,
+x5 and x6 plain, x7 to x9 with the auxiliary PMOS) and two ccdd_ext_hi
+pump tiles. rect_bias stands in a column at the right, its 20 Mohm
+reference folded into sixteen rhigh segments of 421 um. The two halves of
+each tile are mirror images. rfp and rfn run on TopMetal2 over their own
+capacitor columns, and every coupling capacitor has its bottom plate on
+the feed, so that the plate's parasitic loads the line and not the node.
+Bias rows shared by two tiles are joined by Metal4 jumpers at the right
+edge. The core measures 184.7 um by 402 um. Each tile has its isolboxes
+and its substrate ties. No end dummies are drawn, so the end tiles see
+other surroundings than the inner ones. Magic cannot extract an isolbox,
+so layout/merge_extracted.py adds the isolboxes, read from the drawing, to
+Magic's capacitance extraction. layout/rule_measure.py measures LU.b and
+the wide-line spacing on the GDS. On the drawn core the largest distance
+from N+ in the p-well to a p-well tie is 15.3 um against 20 um, and the
+only wide lines with a neighbour within ten times their rule are on
+Metal5, 1.50 um apart against 0.6 um (`make rules`, 2026-12-27).
 
 ## 4. Run time
 
@@ -284,33 +283,21 @@ the first stage, with one run folder for each step.
 | 20 ps        | 16.840 uA      | -3.20 %        | 118 s     |
 
 Only 5 ps stays within 0.5% of the finest step, so rect and chain keep it.
-A whole `bash .ci/run` on a fresh clone with an empty HOME took 41 minutes
-on 8 cores on 2026-12-25, with both configurations, 212 CPU minutes in all.
-With the model bench and its planted fault added, the project's CI run of
-2026-12-26 took 61 minutes (3640 s). Both are over the 30 minutes aimed at.
-The longest parts are the three chain runs and the fifteen rect runs on the
-extracted core, each of 1200 to 4000 RF cycles at the 5 ps step. The chain's
-RF-on run takes about 17 minutes a corner, and a rect run about 4 minutes.
+That study was made on the first stage and was not repeated on the mended
+core.
 
-The model bench was then cut from seven drives with both admittance columns
-simulated to four drives with the mirror column from the core's symmetry.
-Its `signoff sim` run at tt fell from 14.5 to 7.4 minutes on four jobs
-(model_iout 0.85% before, 1.21% after). A whole `bash .ci/run` on a fresh
-clone with an empty HOME then took 52 minutes on 8 cores on 2026-12-26, and
-its two planted faults 483 s, against 826 s in a fresh-clone run before the
-cut. A hand run of that CI run's chain deck at tt with a 10 ps step took
-13.6 minutes, against 26.3 minutes for the CI's own run at 5 ps, both
-beside other jobs. It moved power-good by 0.63%, outside the 0.5% above, so
-the chain keeps 5 ps.
-
-With rect_leak run as a transient (about 5 minutes a corner), a whole
-`time bash .ci/run` on a fresh clone with an empty HOME took 56.5 minutes
-of wall time and 294 processor-minutes on 8 cores on 2026-12-26, part of
-it beside two one-thread hand runs. The aleth configuration's rows took
-2485 s and its faults 477 s. That is over the 180 processor-minutes within
-which a two-core machine lands in 120 minutes. The rect and chain runs can
-only be shortened once the core settles within a microsecond, which the
-present stage does not (section 1.1).
+On the mended core a rect run of 800 RF cycles took about 12 minutes
+beside seven other runs on 8 cores, and a chain corner more than 60
+processor-minutes (one was stopped unfinished after 63), against about 17
+minutes alone for the earlier core, because the pump tiles, rect_bias and
+the extracted wiring add nodes and the RF-on part of the run keeps the
+5 ps step for 2 us. The chain bench's time-out
+is therefore 180 minutes. A whole `bash .ci/run` on a fresh clone with an
+empty HOME took 140 minutes of wall time and 647 processor-minutes
+on 8 cores on 2026-12-27, beside one-thread hand runs for its first 47
+minutes, with the three chain runs raised in priority once they had
+started. That is over the 180 processor-minutes within
+which a two-core machine lands in 120 minutes (signoff/pending, ci_time).
 
 ## 5. Layout of the repository
 
