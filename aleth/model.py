@@ -74,7 +74,9 @@ SPIRAL_RSUB2 = 2.7e3
 
 PRESET_SCALE = 0.681
 
-STEP          = 5e-12
+# Trapezoidal integration at 10 ps, as in the rect bench.
+STEP          = 10e-12
+METHOD        = "trap"
 WINDOW_CYCLES = 40
 PROBE_CYCLES  = 160
 SETTLE_BOUND  = 1.0           # percent, last window against the one before
@@ -93,8 +95,9 @@ FIRST_CM_RATIO = complex(0.04, -0.18)
 
 # The bench's drives bracket the operating point at tt (0.294 V), and the
 # mirror column comes from the core's symmetry as in the grid, to keep the
-# row's block runs to four.
-BENCH_AMPS = [0.25, 0.275, 0.3, 0.325]
+# row's block runs to three. On the extracted core's table of 2026-12-27 a
+# fourth drive at 0.25 V moved the model's output current by 0.001%.
+BENCH_AMPS = [0.275, 0.3, 0.325]
 GRID_VOLTS = [0.0, 0.4, 0.8, 1.0, 1.3]
 GRID_AMPS  = [0.10, 0.13, 0.16, 0.19, 0.22, 0.25, 0.29, 0.35, 0.44]
 
@@ -454,6 +457,8 @@ vhold   vout    0       {{vout}}
 chold   vout    0       2p
 
 .include {PRESET}
+
+.options method={METHOD} reltol=1e-4
 
 .control
 set num_threads=1

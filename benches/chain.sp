@@ -38,7 +38,10 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 .ic v(vstore)={vpre}  v(pg)=0  v(xtop.xmon.pgb)={vpre}
 .include stack_preset.inc
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration, as in the rect bench. At tt the RF-on run at a
+* 20 ps step gave power-good and the closing within 0.45% of a 10 ps
+* step, in two thirds of its processor time (README section 4).
+.options method=trap reltol=1e-4
 
 .control
 set num_threads=1
@@ -68,7 +71,7 @@ alterparam vhold0 = $&preset
 alterparam vhold1 = $&preset
 reset
 save v(vstore) v(pg) v(vload)
-tran 5p 2u
+tran 20p 2u
 let pg_half   = v(pg) - 0.5*v(vstore)
 let load_half = v(vload) - 0.5*v(vstore)
 let t_pg_s    = 1

@@ -37,9 +37,10 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 .ic v(vstore)={vstart}  v(pg)=0  v(xtop.xmon.pgb)={vstart}
 .include rect_preset.inc
 
-* Output is kept on a 1 ns grid, because a run of 10^5 RF cycles at the
-* 5 ps step would otherwise hold gigabytes of points.
-.options method=gear reltol=1e-4 interp
+* Trapezoidal integration at a 20 ps step, as in the chain bench. Output
+* is kept on a 1 ns grid, because a run of 10^5 RF cycles would otherwise
+* hold gigabytes of points.
+.options method=trap reltol=1e-4 interp
 
 .control
 set num_threads=1
@@ -54,7 +55,7 @@ let closed = 0
 let done   = 0
 stop when time > $&tnext
 stop when v(vload) > 1.0
-tran 1n $&tstop 0 5p
+tran 1n $&tstop 0 20p
 while done < 1
   let count = length(time)
   let tnow  = time[count-1]

@@ -13,12 +13,18 @@ xmon  vstore  pg  vload  0  monitor
 cl    vload   0  0.5p
 rl    vload   0  1meg
 
+* The step is capped at 0.5 us, which moves no threshold by more than
+* 0.06 mV against a 50 ns cap in the 93 runs of the rows. With the
+* configuration's reltol of 1e-4 two mismatch samples (tt 4 with a 0.2 us
+* cap, ff_hot 13 with 0.5 us) stopped with a time step too small in an
+* isolbox diode of vref at a switch edge; 1e-5 carries both, and the 93
+* runs take a tenth of the processor time of the 50 ns cap.
+.options method=gear reltol=1e-5
+
 .control
 set num_threads=1
 save v(vstore) v(vload)
-* A 50 ns step cap carries the opening edge at ff_hot, where one mismatch
-* sample stopped with a time step too small in a well diode of vref.
-tran 0.2u 2m 0 50n
+tran 0.2u 2m 0 500n
 
 * switch events
 * Below 50 mV of rail both vload and vstore/2 sit near zero, so crossings

@@ -36,7 +36,11 @@ chold   vout    0       2p
 .param preset_vout={vdd} preset_vrf={preset_scale*vsrc}
 .include rect_preset.inc
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at a 10 ps step: gear's numerical damping at
+* 2 GHz takes current out of the match's resonance, and at tt, -10 dBm
+* and 1.0 V gear at 5 ps read 0.30% under trapezoidal at 2.5 ps, where
+* trapezoidal at 10 ps reads 0.16% under (README section 4).
+.options method=trap reltol=1e-4
 
 .control
 set num_threads=1
@@ -46,15 +50,15 @@ save vhold#branch vin#branch v.xtop.vrfp#branch v.xtop.vrfn#branch vout src xtop
 * 800 RF cycles. The figures come from the last 40, and settle_pct compares
 * them with the 40 before. From the preset the output current at tt,
 * -10 dBm and 1.0 V read 13.22, 13.40, 13.46 and 13.47 uA after 200, 400,
-* 600 and 800 cycles on the extracted core, with the input current within
-* 0.2% of it from 400 cycles on. At -14 dBm the input current still rises
-* after 800 cycles.
+* 600 and 800 cycles on the extracted core (gear at 5 ps), with the input
+* current within 0.2% of it from 400 cycles on. At -14 dBm the input
+* current still rises after 800 cycles.
 let period = 0.5n
 let tstop  = 800*period
 let tlast  = tstop - 40*period
 let tprev  = tstop - 80*period
-let tmax   = 5p
-tran 5p $&tstop 0 $&tmax
+let tmax   = 10p
+tran 10p $&tstop 0 $&tmax
 
 * ---------------------------------------------------------------- figures
 * A failed measure keeps its old value, so every one starts at zero and a

@@ -5,12 +5,16 @@ rect_leak  rectifier drain on the held output after the RF stops
 .param pin_dbm=-10
 .param pdbm={pin_dbm}
 .param vsrc={sqrt(8*50*1e-3*pwr(10, pdbm/10))}
-.csparam vsrc={vsrc}
 
 * ---------------------------------------------------------------- source
-* No ngspice source stops a sine, so the burst is written into this PWL in
-* the control section.
-vrf     src     0       pwl(0 0 1 0)
+* Full drive for 400 RF cycles from the preset, then a raised-cosine edge of
+* 4 cycles down to zero. No ngspice source stops a sine, so the burst is a
+* behavioural source of time. It sets no breakpoints: the error control
+* takes the step under the RF, and the step grows after the edge.
+.param ton=200n tedge=2n
+.csparam ton={ton} tedge={tedge}
+brf     src     0       v = {vsrc}*sin(2*pi*2e9*time)*(time < {ton} ? 1 :
++                           (time < {ton + tedge} ? 0.5*(1 + cos(pi*(time - {ton})/{tedge})) : 0))
 rsrc    src     rf_in   50
 
 * ---------------------------------------------------------------- circuit
@@ -31,37 +35,17 @@ chold   vout    0       2p
 .param preset_vout={vdd} preset_vrf={vsrc}
 .include rect_preset.inc
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration, as in the rect bench. At tt the drain read
+* within 0.05% of a burst on a PWL grid of 10 ps breakpoints, in a fifth of
+* its processor time (README section 4).
+.options method=trap reltol=1e-4
 
 .control
 set num_threads=1
 save vhold#branch
 
-* ---------------------------------------------------------------- burst
-* Full drive for 400 RF cycles from the preset, then a raised-cosine edge of
-* 4 cycles down to zero. The PWL corners, 10 ps apart, are breakpoints: they
-* hold the step to about 5 ps under the RF and leave it free after the edge.
 let period  = 0.5n
-let spacing = 10p
-let ton     = 400*period
-let tedge   = 4*period
 let toff    = ton + tedge
-let points  = floor(toff/spacing + 0.5) + 1
-
-let tburst  = vector(points)*spacing
-let phase   = (tburst - ton)/tedge
-let phase   = phase*(phase gt 0)
-let phase   = phase*(phase lt 1) + (phase ge 1)
-let vburst  = vsrc*0.5*(1 + cos(pi*phase))*sin(2*pi*tburst/period)
-
-let wave    = vector(2*points)
-let k       = 0
-while k lt points
-  let wave[2*k]     = tburst[k]
-  let wave[2*k + 1] = vburst[k]
-  let k             = k + 1
-end
-alter vrf pwl = wave
 
 * ---------------------------------------------------------------- run
 * The drain falls from microamperes over tens of microseconds, so the row

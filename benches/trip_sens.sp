@@ -36,8 +36,8 @@ let l1       = 0
 * ---------------------------------------------------------------- nominal
 * Each run stops soon after the closing, and a run whose crossing is not
 * found leaves its crossing at 0, which shows as a shift of the whole
-* threshold. The 50 ns step cap of ramp_slow is kept, because with 0.2 us
-* two of the shifted runs stopped on a time step in a well diode of vref.
+* threshold. The step is capped at 50 ns, because with 0.2 us two of the
+* shifted runs stopped on a time step in a well diode of vref.
 save v(vstore) v(pg)
 tran 0.2u 0.95m 0 50n
 let pg_half = v(pg) - 0.5*v(vstore)

@@ -50,7 +50,7 @@ The main figures at the typical corner are given in the following table.
      - 178 mV
      - schematic, run S1
    * - Time from 30 mV below the threshold to the switch closing, -10 dBm, 20 pF
-     - 1.577 us
+     - 1.582 us
      - extracted core, from the RF-off state (section 4), run S1
 
 2. Block diagram
@@ -153,9 +153,10 @@ voltage given, not at the corner supply.
      - Description
    * - S1
      - ``signoff run signoff/aleth.toml`` in ``bash .ci/run`` on a fresh
-       clone of the circuit of this release, 2026-12-27. The rectifier core
+       clone of the circuit of this release, 2026-12-28. The rectifier core
        is its extracted netlist, the other blocks are schematics with
-       junction areas and estimated wire loads.
+       junction areas and estimated wire loads. The RF benches integrate
+       trapezoidally at a 10 ps step, the chain at 20 ps.
    * - S0
      - The same kind of run on 2026-12-25, with the earlier core whose gate
        rails were fed by replica stages and started at RF-on offsets from
@@ -178,15 +179,16 @@ voltage given, not at the corner supply.
        against the rectifier rows of S0. Model figures of the earlier
        core.
    * - M3
-     - ``signoff sim signoff/aleth.toml model --corner tt`` on 2026-12-27
-       with the bench's four drives, on the netlists of this release.
+     - the model bench of run S1, with its three drives, on the netlists
+       of this release.
    * - H3
      - ``signoff sim signoff/aleth.toml ramp_slow --corner tt --samples 30
        --seed 2``, a second draw of 30 mismatch samples, schematic.
    * - H5
      - the ``signoff sim`` runs of ``make bracket`` for rect_m10 and
        rect_m14 on 2026-12-27, the rect bench at ss_cold with the pump
-       tiles preset at 0.6 and 1.4 of the bench's steps.
+       tiles preset at 0.6 and 1.4 of the bench's steps, integrated with
+       gear at a 5 ps step as the bench was then.
    * - D1
      - ``signoff sim signoff/aleth.toml rect --corner C --at pin_dbm=-14
        --at vdd=1.0 --at preset_vrf=P``, the rect bench with its stack
@@ -225,23 +227,23 @@ bench's steps gave 13.08 and 15.13 uA at -10 dBm and 1.93 and 3.31 uA at
      - Source
    * - Output current
      - -10 dBm into 1.0 V
-     - 11.70 uA
-     - 13.47 uA
-     - 14.68 uA
+     - 11.71 uA
+     - 13.49 uA
+     - 14.69 uA
      - >= 12 uA, *unmet* at ff_hot
      - extracted, S1
    * - Output current
      - -14 dBm into 1.0 V
-     - 1.77 uA
-     - 2.63 uA
-     - 2.73 uA
+     - 1.78 uA
+     - 2.64 uA
+     - 2.74 uA
      - >= 1.0 uA
      - extracted, S1
    * - Output current (stretch)
      - -16 dBm into 1.0 V
-     - -0.34 uA
-     - 0.30 uA
-     - 0.45 uA
+     - -0.33 uA
+     - 0.31 uA
+     - 0.46 uA
      - >= 1.0 uA
      - extracted, S1
    * - Efficiency (stretch)
@@ -254,22 +256,22 @@ bench's steps gave 13.08 and 15.13 uA at -10 dBm and 1.93 and 3.31 uA at
    * - Efficiency
      - -10 dBm into 0.8 V
      - 11.0 %
-     - 12.3 %
-     - 13.2 %
+     - 12.4 %
+     - 13.3 %
      - >= 12 %, *unmet* at ff_hot
      - extracted, S1
    * - Efficiency
      - -10 dBm into 1.3 V
      - 10.6 %
      - 13.0 %
-     - 14.6 %
+     - 14.7 %
      - >= 12 %, *unmet* at ff_hot
      - extracted, S1
    * - Current drawn from the output after the RF stops
      - output held at 1.3 V, 5 us after 400 RF cycles at -10 dBm
      - 920 nA
-     - 1179 nA
-     - 1808 nA
+     - 1180 nA
+     - 1809 nA
      - <= 50 nA, *unmet* at every corner
      - extracted, S1
 
@@ -379,16 +381,16 @@ are given in the following table.
      - Source
    * - Time to power-good
      - from the RF start
-     - 1.083 us
-     - 1.310 us
-     - 1.346 us
+     - 1.086 us
+     - 1.314 us
+     - 1.352 us
      - <= 2 us
      - extracted, S1
    * - Time to the switch closing
      - from the RF start
-     - 1.331 us
-     - 1.577 us
-     - 1.667 us
+     - 1.334 us
+     - 1.582 us
+     - 1.674 us
      - <= 2 us
      - extracted, S1
    * - Closings
@@ -461,8 +463,8 @@ built. The largest rail that the IP accepts without a clamp is therefore
 1.3 V, below the 1.5 V rating of sg13_lv. With a light load the storage
 rises above it, because the open-circuit output of the rectifier at -10 dBm
 lies well above 1.3 V. At -10 dBm the extracted core still delivers 10.0 uA
-into 1.3 V at tt and 11.2 uA at ss_cold (run S1), so the application must
-draw at least 11.2 uA at 1.3 V, or limit the input power, to hold the rail.
+into 1.3 V at tt and 11.3 uA at ss_cold (run S1), so the application must
+draw at least 11.3 uA at 1.3 V, or limit the input power, to hold the rail.
 The load rail in the benches carries 0.5 pF and 1 Mohm.
 
 7. Model
@@ -487,7 +489,7 @@ mode that the match gives, A(1/2 + m) on rfp and A(-1/2 + m) on rfn, where
 the common-mode ratio m comes from a probe run of 160 RF cycles. A drive on
 rfp alone would carry half its amplitude as common mode, which the core
 does not rectify as it does the differential drive. The full runs last 640 RF
-cycles at the 5 ps step and average the last 40. Each gives the
+cycles, integrated trapezoidally at a 10 ps step, and average the last 40. Each gives the
 fundamental currents into rfp and rfn and the output current, and the
 mirrored drive gives the second column of the 2x2 admittance Y(A, V). The
 tables of the sweeps skip the mirrored runs and take the second column from
@@ -525,7 +527,7 @@ along V, and a point outside them is an error. The model then gives
 -------------
 
 The command bench ``model`` of signoff/aleth.toml runs the block
-simulations at V = 1.0 V and four drives from 0.25 to 0.325 V around the
+simulations at V = 1.0 V and three drives from 0.275 to 0.325 V around the
 operating point, with the second admittance column from the core's mirror
 symmetry as in the sweeps, and the rect bench at -10 dBm into 1.0 V on the
 same netlist. Its figures at tt are given in the following table (run M3).
@@ -539,28 +541,28 @@ same netlist. Its figures at tt are given in the following table (run M3).
      - Transistors
      - Difference
    * - Output current into 1.0 V at -10 dBm
-     - 13.91 uA
-     - 13.47 uA
-     - 3.2 %
+     - 13.90 uA
+     - 13.49 uA
+     - 3.0 %
    * - Differential drive, peak
      - 297.7 mV
      - 293.7 mV
-     - 1.4 %
+     - 1.3 %
    * - Common mode, peak
      - 63.8 mV
-     - 64.1 mV
-     - -0.5 %
+     - 64.0 mV
+     - -0.4 %
    * - RF power into the core
      - 41.8 uW
-     - 41.6 uW
-     - 0.4 %
+     - 41.7 uW
+     - 0.2 %
    * - Efficiency
-     - 13.91 %
-     - 13.48 %
-     - 3.1 %
+     - 13.90 %
+     - 13.53 %
+     - 2.7 %
 
 The row model_iout holds the error of the output current below 10% at tt.
-At the operating point the core loads the match with 875 uS and 758 fF
+At the operating point the core loads the match with 874 uS and 758 fF
 differentially. The planted fault match_ca_short detunes the transistors'
 match while the model keeps the designed one, so the row fails under it.
 
@@ -970,7 +972,7 @@ which ``make check`` prints. They are listed in the following table.
    * - Item
      - State
    * - rect_m10, core_m10
-     - 11.70 uA at ff_hot against 12 uA (run S1), where the core turns
+     - 11.71 uA at ff_hot against 12 uA (run S1), where the core turns
        28 % of the RF power that reaches it into output, against 32 % at
        tt
    * - eff_0v8
@@ -978,7 +980,7 @@ which ``make check`` prints. They are listed in the following table.
    * - eff_1v3
      - 10.6 % at ff_hot against 12 % (run S1), settled
    * - rect_settled
-     - input and output currents differ by up to 3.59 % at -14 dBm after
+     - input and output currents differ by up to 3.87 % at -14 dBm after
        800 RF cycles, while the pump tiles and rails still charge
    * - rect_core LVS
      - the sign-off tool cannot read the isolbox in the schematic; the
@@ -994,7 +996,7 @@ which ``make check`` prints. They are listed in the following table.
        recorded attempts; biased cascodes cut it to 2.9 mV but left vref
        46 mV low
    * - rect_leak, rect_rf_off_drain
-     - 920 to 1808 nA drawn from a held 1.3 V output 5 us after the RF
+     - 920 to 1809 nA drawn from a held 1.3 V output 5 us after the RF
        stops, against 50 nA (run S1), because rect_bias still feeds the
        gate rails from the output with the RF off
    * - rect_settling_proof
@@ -1003,9 +1005,10 @@ which ``make check`` prints. They are listed in the following table.
        3.31 uA after 800 RF cycles (run H5), so the figures at ss_cold are
        not proven steady
    * - ci_time
-     - a whole CI run took 140 minutes and 647 processor-minutes on 8
-       cores, most of it the three chain runs, against 30 minutes and 180
-       processor-minutes aimed at
+     - the sign-off of both configurations took 291 processor-minutes
+       and 61 minutes on 8 cores, most of it the rect, chain and model
+       runs at the RF step, against 30 minutes and 180 processor-minutes
+       aimed at
    * - charge_up_check, model_low_power
      - the model's tables were not run again on the mended core, nor was
        the whole circuit run from an empty rail

@@ -776,3 +776,23 @@ bench, it says so.
        0.8 us.
      - Not fixed. The ss_cold figures stand between their bracket's ends,
        and rect_settling_proof stays open.
+   * - CI
+     - The whole ``.ci/run`` of the mended core did not finish within the
+       7200 s that CI allows. Its RF benches integrated with gear at a
+       5 ps step, whose numerical damping in the match's resonance held
+       rect on the extracted core 0.30% under the finest step at tt and
+       0.80% under at ss_cold and -14 dBm; the three chain runs took more than 60
+       processor-minutes a corner, ramp_slow's 93 runs 111 and rect_leak's
+       PWL burst, with a breakpoint every 10 ps, as much as an 800-cycle
+       rect run.
+     - Trapezoidal integration at 10 ps for rect, rect_leak and the model's
+       block runs and at 20 ps for the chain, the burst of rect_leak from a
+       behavioural source, ramp_slow at a 0.5 us cap and the model bench
+       at three drives (README section 4). ci_time stays open.
+   * - monitor
+     - With ramp_slow's step cap raised from 50 ns to 0.5 us, mismatch
+       sample 13 at ff_hot stopped with a time step too small in an
+       isolbox diode of vref at the opening edge, and with 0.2 us sample 4
+       at tt at the closing edge (signoff sim of the 93 runs, 2026-12-28).
+     - reltol 1e-5 in ramp_slow, with which both samples and all 93 runs
+       finish at the 0.5 us cap.

@@ -31,8 +31,8 @@ the rectifier below comes from its extracted netlist: Magic's capacitance
 extraction of the layout, merged with the isolboxes by `make layout`. The
 monitor, the match and the reference are schematics with the kit's junction
 areas and estimated wire loads. Every figure was simulated by `signoff run
-signoff/aleth.toml` on a fresh clone on 2026-12-27 unless its note says
-otherwise. The corners are tt
+signoff/aleth.toml` on a fresh clone on 2026-12-28 unless its note says
+otherwise, with the RF benches integrated trapezoidally (section 4). The corners are tt
 (1.2 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.3 V, 70 C). Figures that
 miss a limit are listed in signoff/pending. The datasheet,
 doc/datasheet.rst, describes the IP for its user, with its curves, the
@@ -42,10 +42,10 @@ The specification's rows are given first, with the figure of each corner.
 
 | Row                          | Condition                         | Limit          | tt               | ss_cold          | ff_hot           | View      | Bench      |
 | ---------------------------- | --------------------------------- | -------------- | ---------------- | ---------------- | ---------------- | --------- | ---------- |
-| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 13.47 uA         | 14.68 uA         | 11.70 uA         | extracted | rect       |
-| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 2.63 uA          | 2.73 uA          | 1.77 uA          | extracted | rect       |
+| rect_m10                     | -10 dBm into 1.0 V                | >= 12 uA       | 13.49 uA         | 14.69 uA         | 11.71 uA         | extracted | rect       |
+| rect_m14                     | -14 dBm into 1.0 V                | >= 1.0 uA      | 2.64 uA          | 2.74 uA          | 1.78 uA          | extracted | rect       |
 | eff_m10 (stretch)            | -10 dBm into 1.0 V, tt            | >= 30 %        | 13.5 %           |                  |                  | extracted | rect       |
-| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.30 uA          | 0.45 uA          | -0.34 uA         | extracted | rect       |
+| rect_m16 (stretch)           | -16 dBm into 1.0 V                | >= 1.0 uA      | 0.31 uA          | 0.46 uA          | -0.33 uA         | extracted | rect       |
 | monitor_iq                   | 1.2 V, 27 C                       | <= 100 nA      | 49.7 nA          |                  |                  | schematic | monitor_iq |
 | vrise                        | 1 ms ramp                         | 0.98 to 1.22 V | 1.100 V          | 1.096 V          | 1.101 V          | schematic | ramp_slow  |
 | vrise_mc                     | 30 mismatch samples               | 0.98 to 1.22 V | 1.080 to 1.136 V | 1.079 to 1.133 V | 1.080 to 1.137 V | schematic | ramp_slow  |
@@ -55,14 +55,14 @@ The specification's rows are given first, with the figure of each corner.
 | ramp_fast closings, openings | 10 us up, 1 ms down               | 1 and 1        | 1, 1             | 1, 1             | 1, 1             | schematic | ramp_fast  |
 | ramp_fast_vclose             | storage at the closing            | >= 0.98 V      | 1.299 V          | 1.299 V          | 1.299 V          | schematic | ramp_fast  |
 | ref_start                    | after a 10 us and a 1 ms ramp     | >= 1 nA        | 5.01 nA          | 3.00 nA          | 10.68 nA         | schematic | ref_start  |
-| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.577 us         | 1.667 us         | 1.331 us         | extracted | chain      |
-| chain_pg                     | as above                          | <= 2 us        | 1.310 us         | 1.346 us         | 1.083 us         | extracted | chain      |
+| chain_tt, chain_close        | -10 dBm, preset 30 mV below vrise | <= 2 us        | 1.582 us         | 1.674 us         | 1.334 us         | extracted | chain      |
+| chain_pg                     | as above                          | <= 2 us        | 1.314 us         | 1.352 us         | 1.086 us         | extracted | chain      |
 | chain_closings               | as above                          | 1              | 1                | 1                | 1                | extracted | chain      |
-| model_iout                   | model against transistors         | <= 10 %        | 3.22 % (1)       |                  |                  | extracted | model      |
+| model_iout                   | model against transistors         | <= 10 %        | 3.04 % (1)       |                  |                  | extracted | model      |
 
-(1) From `signoff sim signoff/aleth.toml model --corner tt` on 2026-12-27,
-with the bench's four drives: 13.91 uA from the model against 13.47 uA from
-its transistor run, which is the rect_m10 figure above.
+(1) From the model bench of the same run, with its three drives: 13.90 uA
+from the model against 13.49 uA from its transistor run, which is the
+rect_m10 figure above.
 
 In the chain the rectifier is the extracted core and the monitor is the
 schematic. The chain presets only the storage, pg, pgb and the stage nodes
@@ -79,33 +79,33 @@ switch.
 
 | Row                   | Condition                             | Limit          | tt       | ss_cold  | ff_hot   | View      | Bench        |
 | --------------------- | ------------------------------------- | -------------- | -------- | -------- | -------- | --------- | ------------ |
-| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 12.3 %   | 13.2 %   | 11.0 %   | extracted | rect         |
-| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 13.0 %   | 14.6 %   | 10.6 %   | extracted | rect         |
-| rect_leak (2)         | held 1.3 V, 5 us after the RF stops   | <= 50 nA       | 1179 nA  | 920 nA   | 1808 nA  | extracted | rect_leak    |
-| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.13 %  | 0.02 %   | -0.57 %  | extracted | rect         |
-| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | -1.82 %  | -3.59 %  | -3.29 %  | extracted | rect         |
+| eff_0v8               | -10 dBm into 0.8 V                    | >= 12 %        | 12.4 %   | 13.3 %   | 11.0 %   | extracted | rect         |
+| eff_1v3               | -10 dBm into 1.3 V                    | >= 12 %        | 13.0 %   | 14.7 %   | 10.6 %   | extracted | rect         |
+| rect_leak (2)         | held 1.3 V, 5 us after the RF stops   | <= 50 nA       | 1180 nA  | 920 nA   | 1809 nA  | extracted | rect_leak    |
+| rect_settled          | input against output current, -10 dBm | -1 to 1 %      | -0.25 %  | -0.10 %  | -0.71 %  | extracted | rect         |
+| rect_settled          | the same at -14 dBm                   | -1 to 1 %      | -1.98 %  | -3.87 %  | -3.20 %  | extracted | rect         |
 | vref_corner           | reference with the rail at 1.1 V      | 438.7 to 484.9 mV | 461.8 mV | 459.2 mV | 457.5 mV | schematic | ref_dc    |
 | hyst_ron              | on-resistance against its segment     | <= 1 %         | 0.22 %   | 0.17 %   | 0.34 %   | schematic | hyst_switch  |
 | hyst_leak             | off-leakage against string current    | <= 1 %         | 0.016 %  | 0.001 %  | 0.42 %   | schematic | hyst_switch  |
 | ramp_fed_closings     | 1 ms ramp through 10 kohm             | 1              | 1        | 1        | 1        | schematic | ramp_fed     |
 | ramp_reclose_closings | rail raised again after opening       | 2              | 2        | 2        | 2        | schematic | ramp_reclose |
 | ramp_reclose_v        | storage at the second closing         | 0.98 to 1.22 V | 1.101 V  | 1.097 V  | 1.101 V  | schematic | ramp_reclose |
-| chain_rest_pg         | the chain's run, from the RF-off state | <= 2 us       | 1.310 us | 1.346 us | 1.083 us | extracted | chain        |
-| chain_rest_close      | the same                              | <= 2 us        | 1.577 us | 1.667 us | 1.331 us | extracted | chain        |
+| chain_rest_pg         | the chain's run, from the RF-off state | <= 2 us       | 1.314 us | 1.352 us | 1.086 us | extracted | chain        |
+| chain_rest_close      | the same                              | <= 2 us        | 1.582 us | 1.674 us | 1.334 us | extracted | chain        |
 | chain_rest_closings   | the same                              | 1              | 1        | 1        | 1        | extracted | chain        |
 | chain_rf_off          | preset held, RF off                   | 0 closings     | 0        | 0        | 0        | extracted | chain        |
 
 (2) The bench runs 400 RF cycles at -10 dBm from the stack preset into the
 held output, stops the RF with a four-cycle edge and reads the current
 drawn from the output over the sixth microsecond after that. One
-microsecond after the RF stops it reads 1394, 1179 and 1933 nA. With the
+microsecond after the RF stops it reads 1397, 1182 and 1934 nA. With the
 RF off the pump tiles collapse onto the ends of the stack, but rect_bias
 still feeds every gate rail from the output, so the rails keep their
 offsets and the row is unmet at every corner.
 
-The rect bench also splits the efficiency. At tt and -10 dBm 41.7% of the
+The rect bench also splits the efficiency. At tt and -10 dBm 41.8% of the
 available power reaches the core (eff_match_pct) and the core turns 32.4%
-of that into output power (eff_rect_pct). At ff_hot 41.3% reaches the core
+of that into output power (eff_rect_pct). At ff_hot 41.4% reaches the core
 and the core keeps 28.4%, which is why rect_m10, eff_0v8 and eff_1v3 miss
 there. The match was re-solved on the drawn core, whose lines each carry
 144 fF to ground (doc/failures.rst).
@@ -144,16 +144,19 @@ the source peak. Every other node, the gate rails and rect_bias included,
 starts at its operating point. It runs 800 RF cycles and averages the last
 40. At tt, -10 dBm and 1.0 V the output read 13.22, 13.40, 13.46 and
 13.47 uA after 200, 400, 600 and 800 cycles, with the input current within
-0.2% of it from 400 cycles on (a copy of the deck with window measures).
+0.2% of it from 400 cycles on (a copy of the deck with window measures,
+integrated with gear at 5 ps as the bench was then).
 
 `make bracket` runs every rect row at ss_cold, the slowest corner, with
 the pump tiles preset at 0.6 and 1.4 of the bench's steps. Its rect_m10
-and rect_m14 runs of 2026-12-27 on the extracted core follow.
+and rect_m14 runs of 2026-12-27 on the extracted core follow, integrated
+with gear at 5 ps as the bench was then, beside the bench's own preset in
+the run of section 1.
 
 | Row      | Figure  | Preset 0.6 | Preset 1.0 (rect) | Preset 1.4 | Apart  |
 | -------- | ------- | ---------: | ----------------: | ---------: | -----: |
-| rect_m10 | iout_ua | 13.08      | 14.68             | 15.13      | 14.6 % |
-| rect_m14 | iout_ua | 1.93       | 2.73              | 3.31       | 52.6 % |
+| rect_m10 | iout_ua | 13.08      | 14.69             | 15.13      | 14.6 % |
+| rect_m14 | iout_ua | 1.93       | 2.74              | 3.31       | 52.6 % |
 
 Both runs of each row read settled by rect_settle (within 0.33%), so the
 bench's own settling figures do not prove a steady state at ss_cold. Copies
@@ -272,32 +275,53 @@ Metal5, 1.50 um apart against 0.6 um (`make rules`, 2026-12-27).
 
 ## 4. Run time
 
-The rect bench's step was studied at tt and -10 dBm on the schematic of
-the first stage, with one run folder for each step.
+The step of the RF benches was studied on the mended core in copies of the
+rect deck (800 RF cycles, extracted core, hand runs of 2026-12-28 with
+other runs beside them on 8 cores). Each figure is the output current,
+with its difference from the finest step of that column: trapezoidal
+integration at 2.5 ps at tt, at 5 ps at ss_cold and ff_hot. The gear 5 ps
+figures at ss_cold and ff_hot come from the CI run of 2026-12-27.
 
-| Largest step | Output current | Against 2.5 ps | Wall time |
-| -----------: | -------------: | -------------: | --------: |
-| 2.5 ps       | 17.397 uA      |                | 404 s     |
-| 5 ps         | 17.387 uA      | -0.06 %        | 203 s     |
-| 10 ps        | 17.208 uA      | -1.09 %        | 114 s     |
-| 20 ps        | 16.840 uA      | -3.20 %        | 118 s     |
+| Integration, largest step | tt, -10 dBm      | ss_cold, -14 dBm | ff_hot, -10 dBm   | Processor time at tt |
+| ------------------------- | ---------------: | ---------------: | ----------------: | -------------------: |
+| trapezoidal, 2.5 ps       | 13.513 uA        |                  |                   | 1341 s               |
+| trapezoidal, 5 ps         | 13.508 uA, -0.04 % | 2.7505 uA      | 11.7248 uA        | 635 s                |
+| trapezoidal, 10 ps        | 13.491 uA, -0.16 % | 2.7410 uA, -0.35 % | 11.7135 uA, -0.10 % | 323 s          |
+| trapezoidal, 15 ps        | 13.443 uA, -0.52 % | 2.7202 uA, -1.10 % | 11.6777 uA, -0.40 % | 237 s          |
+| trapezoidal, 20 ps        | 13.389 uA, -0.92 % |                |                   | 181 s                |
+| gear, 2.5 ps              | 13.507 uA, -0.04 % |                |                   | 1250 s               |
+| gear, 5 ps (until then)   | 13.473 uA, -0.30 % | 2.7284 uA, -0.80 % | 11.6963 uA, -0.24 % | 676 s          |
+| gear, 10 ps               | 13.277 uA, -1.75 % |                |                   | 341 s                |
 
-Only 5 ps stays within 0.5% of the finest step, so rect and chain keep it.
-That study was made on the first stage and was not repeated on the mended
-core.
+Gear's numerical damping takes current out of the match's resonance, so
+the RF benches integrate trapezoidally. rect, rect_leak and the model's
+block runs keep the step at 10 ps, the largest within 0.5% of the finest
+in every column. The chain's figures are times to power-good and to the
+closing. At tt its RF-on run gave power-good at 1.3096, 1.3085 and
+1.3144 us and the closing at 1.5768, 1.5756 and 1.5823 us with gear at
+5 ps, trapezoidal at 10 ps and trapezoidal at 20 ps, in 2127 s of
+processor time at 10 ps and 1441 s at 20 ps, so the chain and chain_empty
+run at 20 ps, within 0.45% of 10 ps.
 
-On the mended core a rect run of 800 RF cycles took about 12 minutes
-beside seven other runs on 8 cores, and a chain corner more than 60
-processor-minutes (one was stopped unfinished after 63), against about 17
-minutes alone for the earlier core, because the pump tiles, rect_bias and
-the extracted wiring add nodes and the RF-on part of the run keeps the
-5 ps step for 2 us. The chain bench's time-out
-is therefore 180 minutes. A whole `bash .ci/run` on a fresh clone with an
-empty HOME took 140 minutes of wall time and 647 processor-minutes
-on 8 cores on 2026-12-27, beside one-thread hand runs for its first 47
-minutes, with the three chain runs raised in priority once they had
-started. That is over the 180 processor-minutes within
-which a two-core machine lands in 120 minutes (signoff/pending, ci_time).
+rect_leak drove its burst through a PWL source with a breakpoint every
+10 ps, which held the step near 5 ps under the RF. A behavioural source
+of time sets no breakpoints, and at tt the drain read 1179.9 nA against
+1179.4 nA on the 10 ps grid (both trapezoidal), in 159 s against 736 s.
+ramp_slow caps its step at 0.5 us with reltol 1e-5 instead of 50 ns, which
+moves no threshold of its 93 runs by more than 0.06 mV and cuts them from
+about 111 to 11 processor-minutes. The model bench runs three drives instead of
+four, which moved its output current by 0.001% on the table of 2026-12-27.
+
+`make signoff`, both configurations without the build and the tests, took
+291 processor-minutes and 61 minutes of wall time on 8 cores on
+2026-12-28, beside two one-thread runs of chain_empty. The aleth
+configuration's spec check took 47 minutes of it and its faults 7. The
+whole `.ci/run` of the day before, at gear's 5 ps, had taken 140 minutes
+and 647 processor-minutes. Most of what remains is the fifteen rect runs,
+the three chain runs and the model bench, which the match fault runs a
+second time, all of them at the RF step. That is still over the 180
+processor-minutes within which a two-core machine lands in 120 minutes
+(signoff/pending, ci_time).
 
 ## 5. Layout of the repository
 
