@@ -203,6 +203,11 @@ voltage given, not at the corner supply.
        from 0 V (stopped after 2 us, in the bench's earlier form that
        started without an operating point) and with ``--at vstart=0.8``
        from 0.8 V (stopped after 1.5 us), earlier core.
+   * - C3
+     - ``signoff sim signoff/aleth.toml chain_empty --corner C`` at tt and
+       ss_cold on 2026-12-28, the whole circuit from an empty 20 pF rail at
+       -10 dBm on the extracted mended core, integrated trapezoidally at
+       20 ps, stopped after 10 us.
 
 Minimum and maximum are taken over the three corners and typical is tt.
 Where a figure misses its limit it is marked *unmet* and is listed in
@@ -446,8 +451,12 @@ the whole circuit was run, and the model gives a lower bound of the
 charge-up time up to 1 uF for the earlier core (sections 5 and 7.6). On
 20 pF the whole circuit reached power-good from 30 mV below the threshold
 with every node but the storage, pg, pgb and the stage nodes at its RF-off
-operating point (chain_tt, run S1). It has not been run from an empty rail
-on the mended core (``make chain-empty``). The monitor draws its quiescent current from vstore
+operating point (chain_tt, run S1). From an empty rail the mended core
+was run only for its first 10 us (run C3), which ended without a closing:
+the storage stood at 1.274 V at tt, below the 1.299 V at which a 10 us
+ramp, a rise of the same rate, closes the switch, and at 0.224 V at
+ss_cold. Whether the charge-up from an empty rail closes the
+switch once above the threshold is therefore not shown. The monitor draws its quiescent current from vstore
 while the storage charges, 29.7 nA at ss_cold, 51.5 nA at tt and 126.9 nA
 at ff_hot with the rail at 1.0 V (schematic, run H2), and this current is
 part of the load on the rectifier.
@@ -1005,10 +1014,10 @@ which ``make check`` prints. They are listed in the following table.
        3.31 uA after 800 RF cycles (run H5), so the figures at ss_cold are
        not proven steady
    * - ci_time
-     - the sign-off of both configurations took 291 processor-minutes
-       and 61 minutes on 8 cores, most of it the rect, chain and model
-       runs at the RF step, against 30 minutes and 180 processor-minutes
-       aimed at
+     - a whole CI run took 56 minutes and 268 processor-minutes on 8
+       cores, most of it the rect, chain and model runs at the RF step,
+       against 30 minutes and 180 processor-minutes aimed at
    * - charge_up_check, model_low_power
-     - the model's tables were not run again on the mended core, nor was
-       the whole circuit run from an empty rail
+     - the model's tables were not run again on the mended core, and the
+       whole circuit from an empty rail was run only for 10 us, which
+       ended without a closing (run C3)

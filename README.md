@@ -116,7 +116,12 @@ top of the rail. The chain presets the storage 30 mV below the threshold
 that it measures on its own 1 ms ramp (1.100 V at tt, 1.096 V at ss_cold,
 1.101 V at ff_hot). Within the chain's 2 us the storage peaks at 1.33 V
 at tt, 1.29 V at ss_cold and 1.38 V at ff_hot. The open-circuit output of
-nine stages is higher, and no shunt clamp is built yet. The monitor draws 109 nA at
+nine stages is higher, and no shunt clamp is built yet. From an empty
+20 pF rail the whole circuit was run only for its first 10 us (the
+chain_empty bench by `signoff sim` at tt and ss_cold, 2026-12-28): the
+storage reached 1.274 V at tt, below the 1.299 V at which ramp_fast's
+10 us ramp, a rise of the same rate, closes the switch, and 0.224 V at
+ss_cold, with no closing in either (signoff/pending, charge_up_check). The monitor draws 109 nA at
 ff_hot and 1.2 V (`signoff sim` with the corner set by hand), a corner that
 the quiescent-current row does not name.
 
@@ -312,12 +317,11 @@ moves no threshold of its 93 runs by more than 0.06 mV and cuts them from
 about 111 to 11 processor-minutes. The model bench runs three drives instead of
 four, which moved its output current by 0.001% on the table of 2026-12-27.
 
-`make signoff`, both configurations without the build and the tests, took
-291 processor-minutes and 61 minutes of wall time on 8 cores on
-2026-12-28, beside two one-thread runs of chain_empty. The aleth
-configuration's spec check took 47 minutes of it and its faults 7. The
-whole `.ci/run` of the day before, at gear's 5 ps, had taken 140 minutes
-and 647 processor-minutes. Most of what remains is the fifteen rect runs,
+A whole `bash .ci/run` on a fresh clone with an empty HOME took 56
+minutes of wall time and 268 processor-minutes on 8 cores on 2026-12-28,
+beside two one-thread runs of chain_empty. The aleth configuration's spec
+check took 43 minutes of it and its faults 6. The whole run of the day
+before, at gear's 5 ps, had taken 140 minutes and 647 processor-minutes. Most of what remains is the fifteen rect runs,
 the three chain runs and the model bench, which the match fault runs a
 second time, all of them at the RF step. That is still over the 180
 processor-minutes within which a two-core machine lands in 120 minutes
