@@ -18,6 +18,7 @@ from scipy import interpolate, optimize
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RECT_BENCH = ROOT / "benches" / "rect.sp"
+STACK  = ROOT / "benches" / "stack_preset.inc"
 PRESET = ROOT / "benches" / "rect_preset.inc"
 
 # ---------------------------------------------------------------- constants
@@ -456,6 +457,7 @@ vdrvn   rfn     0       {sine(rfn)}
 vhold   vout    0       {{vout}}
 chold   vout    0       2p
 
+.include {STACK}
 .include {PRESET}
 
 .options method={METHOD} reltol=1e-4

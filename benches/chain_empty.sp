@@ -35,6 +35,7 @@ xtop    rf_in   vstore  pg      vload   0       aleth_top
 * this power.
 .param preset_vout={vstart} preset_vrf={gates*vrf_pk}
 .ic v(vstore)={vstart}  v(pg)=0  v(xtop.xmon.pgb)={vstart}
+.include stack_preset.inc
 .include rect_preset.inc
 
 * Trapezoidal integration at a 20 ps step, as in the chain bench. Output

@@ -34,6 +34,7 @@ chold   vout    0       2p
 * ---------------------------------------------------------------- presets
 .param preset_scale=1
 .param preset_vout={vdd} preset_vrf={preset_scale*vsrc}
+.include stack_preset.inc
 .include rect_preset.inc
 
 * Trapezoidal integration at a 10 ps step: gear's numerical damping at

@@ -33,6 +33,7 @@ chold   vout    0       2p
 
 * ---------------------------------------------------------------- presets
 .param preset_vout={vdd} preset_vrf={vsrc}
+.include stack_preset.inc
 .include rect_preset.inc
 
 * Trapezoidal integration, as in the rect bench. At tt the drain read

@@ -204,10 +204,20 @@ voltage given, not at the corner supply.
        started without an operating point) and with ``--at vstart=0.8``
        from 0.8 V (stopped after 1.5 us), earlier core.
    * - C3
-     - ``signoff sim signoff/aleth.toml chain_empty --corner C`` at tt and
-       ss_cold on 2026-12-28, the whole circuit from an empty 20 pF rail at
-       -10 dBm on the extracted mended core, integrated trapezoidally at
-       20 ps, stopped after 10 us.
+     - ``signoff sim signoff/aleth.toml chain_empty --corner C`` at tt,
+       ss_cold and ff_hot on 2026-12-28, the whole circuit from an empty
+       20 pF rail at -10 dBm on the extracted mended core, integrated
+       trapezoidally at 20 ps, stopped after 20 us.
+   * - C4
+     - copies of the rect deck with the output held at 0, 0.1, 0.25 and
+       0.5 V and only the stage nodes preset, 1 us at ss_cold and tt,
+       trapezoidal at 10 ps, hand runs of 2026-12-28, extracted mended
+       core.
+   * - H6
+     - copies of the rect deck of run S1 at ss_cold with the pump tiles
+       preset at 0.6 and 1.4 of the bench's steps, run for 6000 RF cycles
+       at -10 and -14 dBm and 20000 RF cycles at -14 dBm, trapezoidal at
+       10 ps, hand runs of 2026-12-28, extracted mended core.
 
 Minimum and maximum are taken over the three corners and typical is tt.
 Where a figure misses its limit it is marked *unmet* and is listed in
@@ -217,7 +227,9 @@ steps that follow the source peak, runs 800 RF cycles and averages the last
 40. Every other node starts at its operating point. At ss_cold the start
 still matters after 800 cycles: pump tiles preset at 0.6 and 1.4 of the
 bench's steps gave 13.08 and 15.13 uA at -10 dBm and 1.93 and 3.31 uA at
--14 dBm (run H5), so the figures at ss_cold are not proven steady.
+-14 dBm (run H5), so the figures at ss_cold are not proven steady by the
+bench. Run longer, the two presets met at 14.53 and 14.65 uA after 6000
+RF cycles and at 2.81 and 2.83 uA after 20000 (run H6).
 
 .. list-table::
    :header-rows: 1
@@ -452,11 +464,15 @@ charge-up time up to 1 uF for the earlier core (sections 5 and 7.6). On
 20 pF the whole circuit reached power-good from 30 mV below the threshold
 with every node but the storage, pg, pgb and the stage nodes at its RF-off
 operating point (chain_tt, run S1). From an empty rail the mended core
-was run only for its first 10 us (run C3), which ended without a closing:
-the storage stood at 1.274 V at tt, below the 1.299 V at which a 10 us
-ramp, a rise of the same rate, closes the switch, and at 0.224 V at
-ss_cold. Whether the charge-up from an empty rail closes the
-switch once above the threshold is therefore not shown. The monitor draws its quiescent current from vstore
+was run for 20 us (run C3), without a closing and with vload at most
+56 mV: the storage stood at 1.835 V at tt, 0.442 V at ss_cold and
+1.705 V at ff_hot. The switch waits for the
+reference's start-up flag, which on the 10 us ramp of ramp_fast releases
+it 61, 80 and 51 us after the rail reaches 1.3 V at tt, ss_cold and
+ff_hot (run S1), so the closing from an empty rail lies beyond these runs,
+and whether it comes exactly once above the threshold is not shown. Near
+an empty rail the core delivers little current (0.61 uA into 0 V at
+ss_cold, run C4), so at ss_cold the storage rises slowly at first. The monitor draws its quiescent current from vstore
 while the storage charges, 29.7 nA at ss_cold, 51.5 nA at tt and 126.9 nA
 at ff_hot with the rail at 1.0 V (schematic, run H2), and this current is
 part of the load on the rectifier.
@@ -1019,5 +1035,6 @@ which ``make check`` prints. They are listed in the following table.
        against 30 minutes and 180 processor-minutes aimed at
    * - charge_up_check, model_low_power
      - the model's tables were not run again on the mended core, and the
-       whole circuit from an empty rail was run only for 10 us, which
-       ended without a closing (run C3)
+       whole circuit from an empty rail was run for 20 us, which
+       ended before the reference's start-up flag releases the switch
+       (run C3)

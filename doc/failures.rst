@@ -796,3 +796,20 @@ bench, it says so.
        at tt at the closing edge (signoff sim of the 93 runs, 2026-12-28).
      - reltol 1e-5 in ramp_slow, with which both samples and all 93 runs
        finish at the 0.5 us cap.
+   * - rect_core stage
+     - From an empty 20 pF rail the whole circuit at ss_cold and -10 dBm
+       reached only 0.224 V in 10 us (chain_empty by ``signoff sim``,
+       extracted core, 2026-12-28). Copies of the rect deck with the
+       output held and only the stage nodes preset (hand runs, extracted
+       core, 1 us) gave 0.61, 0.97, 1.71 and 3.81 uA at ss_cold into 0,
+       0.1, 0.25 and 0.5 V, and 3.37 and 3.87 uA at tt into 0 and 0.25 V,
+       against 14.69 and 13.49 uA into 1.0 V. The reference of rect_bias
+       runs between the pump tiles above the output and below ground,
+       whose own gate rails come from that reference: with the output
+       at 0 V the top tile stood 0.07 V above it and the bottom tile
+       0.09 V below ground at ss_cold after 1 us, too little for the two
+       diodes of the reference, and the rails of stages 1 and 9 stood
+       within 40 mV of ground. With the output at 0.5 V the rail of
+       stage 1 gave its NMOS 0.11 V and that of stage 9 its PMOS 0.31 V.
+     - Not fixed. The monitor draws at most 2.3 nA below 0.2 V, so the
+       slow start is the core's. charge_up_check stays open.

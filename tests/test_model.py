@@ -269,6 +269,7 @@ def test_rect_deck_is_the_bench_at_the_operating_point():
     lines = model.rect_deck("/run/header.spice", "/run/cells.spice").splitlines()
     assert lines[1:4] == [".include /run/header.spice", ".param vdd=1 pin_dbm=-10",
                           ".include /run/cells.spice"]
+    assert f".include {ROOT / 'benches' / 'stack_preset.inc'}" in lines
     assert f".include {ROOT / 'benches' / 'rect_preset.inc'}" in lines
     body = (ROOT / "benches" / "rect.sp").read_text().splitlines()[1:]
     assert len(lines) == 4 + len(body)

@@ -110,20 +110,27 @@ and the core keeps 28.4%, which is why rect_m10, eff_0v8 and eff_1v3 miss
 there. The match was re-solved on the drawn core, whose lines each carry
 144 fF to ground (doc/failures.rst).
 
-On the 10 us ramp the start-up flag of the reference holds the switch open
-until the rail has reached 1.3 V, which is why ramp_fast closes near the
-top of the rail. The chain presets the storage 30 mV below the threshold
-that it measures on its own 1 ms ramp (1.100 V at tt, 1.096 V at ss_cold,
+On ramp_fast's 10 us ramp the start-up flag of the reference holds the
+switch open until 61, 80 and 51 us after the rail has reached 1.3 V at tt,
+ss_cold and ff_hot (run S1), which is why ramp_fast closes at the top of
+the rail. The chain presets the storage 30 mV below the threshold that
+it measures on its own 1 ms ramp (1.100 V at tt, 1.096 V at ss_cold,
 1.101 V at ff_hot). Within the chain's 2 us the storage peaks at 1.33 V
 at tt, 1.29 V at ss_cold and 1.38 V at ff_hot. The open-circuit output of
 nine stages is higher, and no shunt clamp is built yet. From an empty
-20 pF rail the whole circuit was run only for its first 10 us (the
-chain_empty bench by `signoff sim` at tt and ss_cold, 2026-12-28): the
-storage reached 1.274 V at tt, below the 1.299 V at which ramp_fast's
-10 us ramp, a rise of the same rate, closes the switch, and 0.224 V at
-ss_cold, with no closing in either (signoff/pending, charge_up_check). The monitor draws 109 nA at
-ff_hot and 1.2 V (`signoff sim` with the corner set by hand), a corner that
-the quiescent-current row does not name.
+20 pF rail the whole circuit was run for 20 us at every corner (the
+chain_empty bench by `signoff sim`, 2026-12-28, run C3 of the datasheet).
+After 10 and 20 us the storage stood at 1.274 and 1.835 V at tt, 0.224
+and 0.442 V at ss_cold and 1.624 and 1.705 V at ff_hot, with vload at
+most 56 mV and no closing. Because of the start-up flag, a run of chain_empty
+to the closing needs 60 to 120 us of RF at a 20 ps step, 1 to 1.7 hours
+of processor time for every 10 us, and was not made (signoff/pending,
+charge_up_check). Near an empty rail the core gives little current,
+0.61 uA into 0 V and 1.71 uA into 0.25 V at ss_cold (doc/failures.rst),
+because the reference of its gate bias runs between pump tiles that wait
+on that reference. The monitor draws 109 nA at ff_hot and 1.2 V
+(`signoff sim` with the corner set by hand), a corner that the
+quiescent-current row does not name.
 
 The stage count was chosen from runs of the rect bench at tt and -10 dBm
 with 400 RF cycles and the matching network solved for nine stages, on the
@@ -168,9 +175,15 @@ bench's own settling figures do not prove a steady state at ss_cold. Copies
 of the rect_m10 pair run for 2400 RF cycles closed to 14.02 and 14.77 uA,
 with the gap shrinking by a time constant of about 0.8 us. At ss_cold the
 pump tile below ground and the PMOS rail of stage 1 come up over several
-microseconds (doc/failures.rst), so rect_settling_proof stays in
-signoff/pending. At -10 dBm both ends of the bracket meet rect_m10 at
-ss_cold, and at -14 dBm both meet rect_m14.
+microseconds (doc/failures.rst). Copies of the bench's deck at ss_cold
+with the two presets, trapezoidal at 10 ps (run H6 of the datasheet),
+closed the bracket: at -10 dBm to 14.53 and 14.65 uA (0.8% apart) after
+6000 RF cycles, and at -14 dBm to 2.81 and 2.83 uA (0.5% apart) after
+20000 RF cycles, where their input currents still read 1.0 and 1.5% under
+the output. The bench's 800 cycles give 14.69 and 2.74 uA there, so
+rect_m10 and rect_m14 hold at ss_cold in the steady state, but the bench
+itself does not reach it, and rect_settling_proof stays in
+signoff/pending.
 
 ### 1.2 Crossing run
 
